@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = amux_esd amux_switch amux_ota amux_bias
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS = xschem ngspice signoff patch
+
+.PHONY: all setup netlists function sizing test pytest signoff clean
+
+all: netlists
+
+# SET-UP
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK: $(PDK_ROOT)/sky130A" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# MAIN JOB
+function: setup netlists
+	signoff sim signoff/amux4.toml function --corner tt
+
+sizing: setup
+	$(PYTHON) model/sizing.py
+
+# TESTS
+test: setup netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Settling time of the buffer after each channel switch, from the settling deck's files."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TOLERANCE_V = 1e-3
+WINDOW_KEYS = ("t_rise", "t_rise_end", "vref_rise", "t_fall", "t_fall_end", "vref_fall")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_windows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    fields = {}
+    for token in path.read_text().split():
+        key, equals, value = token.partition("=")
+        if not equals or key not in WINDOW_KEYS:
+            raise MeasurementError(f"{path}: unexpected field {token!r}")
+        try:
+            fields[key] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: {key} is not a number: {value!r}") from None
+        if not math.isfinite(fields[key]):
+            raise MeasurementError(f"{path}: {key} is not finite")
+    missing = [key for key in WINDOW_KEYS if key not in fields]
+    if missing:
+        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    return fields
+
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise MeasurementError(f"{path}:{number}: expected time and voltage, got {line!r}")
+        try:
+            rows.append((float(parts[0]), float(parts[1])))
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unparsed line {line!r}") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite sample")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1]
+
+
+def settle_time(time, voltage, start, end, reference, tolerance=TOLERANCE_V):
+    """Time from start until voltage last enters reference +- tolerance, before end."""
+    inside_window = (time >= start) & (time <= end)
+    if inside_window.sum() < 2:
+        raise MeasurementError(f"window {start:g} s to {end:g} s holds fewer than two samples")
+    if time[-1] < end:
+        raise MeasurementError(f"waveform ends at {time[-1]:g} s, before the window end {end:g} s")
+
+    t = time[inside_window]
+    error = np.abs(voltage[inside_window] - reference)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasurementError(
+            f"output never settles within {tolerance * 1e3:g} mV of {reference:.6f} V "
+            f"by {end:g} s (error {error[-1] * 1e3:.3f} mV)")
+
+    # Interpolate the entry into the band between the last sample outside and the next one.
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    entry = t[last] + fraction * (t[last + 1] - t[last])
+    return entry - start
+
+
+def measure(run_dir):
+    run_dir = Path(run_dir)
+    windows = read_windows(run_dir / "settling_ref.txt")
+    time, voltage = read_waveform(run_dir / "settling.txt")
+    if abs(windows["vref_rise"] - windows["vref_fall"]) < 10 * TOLERANCE_V:
+        raise MeasurementError("the two reference levels are equal, so no step was made")
+    rise = settle_time(time, voltage, windows["t_rise"], windows["t_rise_end"], windows["vref_rise"])
+    fall = settle_time(time, voltage, windows["t_fall"], windows["t_fall_end"], windows["vref_fall"])
+    return {"settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("settle.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(run_dir)
+    except MeasurementError as error:
+        print(f"settle.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

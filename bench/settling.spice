@@ -1,0 +1,50 @@
+amux4 settling after a channel switch, 0.2 V to 0.6 V and back
+
+.include netlist/amux4.spice
+
+xdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4
+
+* SUPPLY AND BENCH CURRENT
+vdd vdd 0 {vdd}
+iib vdd ibias 10u
+
+* SOURCES
+vsrc0 src0 0 0.2
+vsrc1 src1 0 0.6
+vsrc2 src2 0 0.4
+vsrc3 src3 0 0.4
+rsrc0 src0 ain0 1k
+rsrc1 src1 ain1 1k
+rsrc2 src2 ain2 1k
+rsrc3 src3 ain3 1k
+
+* ADC SAMPLING LOAD
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mf=1 m=1
+
+* SELECTS
+* The dc values set up the reference operating points. The transient starts on channel 0,
+* rises to channel 1 at 0.5 us and falls back at 5 us, so each step gets 4.5 us.
+vsel0 sel0 0 dc 0 pwl(0 {vdd} 500n {vdd} 502n 0 5000n 0 5002n {vdd})
+vsel1 sel1 0 dc {vdd} pwl(0 0 500n 0 502n {vdd} 5000n {vdd} 5002n 0)
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+
+.control
+save out vdd
+
+* REFERENCES
+op
+set vref_rise = "$&v(out)"
+set vdd_value = "$&v(vdd)"
+alter vsel0 dc = $vdd_value
+alter vsel1 dc = 0
+op
+set vref_fall = "$&v(out)"
+
+* STEPS
+tran 1n 9.49u 0 2n
+echo "t_rise=500e-9 t_rise_end=4999e-9 vref_rise=$vref_rise t_fall=5000e-9 t_fall_end=9490e-9 vref_fall=$vref_fall" > settling_ref.txt
+wrdata settling.txt v(out)
+.endc
+
+.end

@@ -1,0 +1,39 @@
+amux4 idle supply current with the bench current
+
+.include netlist/amux4.spice
+
+xdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4
+
+* SUPPLY AND BENCH CURRENT
+* The bench current source hangs from vdd, so its 10 uA is in the supply current.
+vdd vdd 0 pwl(0 0 1u {vdd})
+iib vdd ibias 10u
+
+* SOURCES
+vsrc0 src0 0 0.4
+vsrc1 src1 0 0.2
+vsrc2 src2 0 0.6
+vsrc3 src3 0 0.4
+rsrc0 src0 ain0 1k
+rsrc1 src1 ain1 1k
+rsrc2 src2 ain2 1k
+rsrc3 src3 ain3 1k
+
+* ADC SAMPLING LOAD
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mf=1 m=1
+
+* SELECTS
+vsel0 sel0 0 pwl(0 0 1u {vdd})
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+
+.control
+save vdd#branch
+tran 10n 20u 0 20n
+meas tran idd avg i(vdd) from=15u to=20u
+let idd_ua = abs(idd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later from the plan and the specification alone. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 pair at W/L 180/0.5 needs Vsg = 1.02 V at ss_cold, so 0.6 V in at 1.62 V leaves the tail no room and gm1, slew and loop gain collapse at the top of the range.
+     - Serious
+     - The pair is pfet_01v8 at L = 0.25 um in weak inversion, chosen from a measured input window that keeps about 60 mV at each end.
+     - Rows ``pair_margin`` and ``tail_margin`` at 0.2 V and 0.6 V at every corner (bench ``margins``), and row ``dc_error`` at 0.6 V at ss_cold.
+   * - R2
+     - A second stage sized by Theta alone, at another length and current density from the mirror, has a Vgs 70 to 180 mV away from it at 125 C, which gives 0.7 to 2 mV of offset of one sign in every sample.
+     - Serious
+     - The second-stage NMOS is a ratioed copy of the mirror device (same L, same current density), and Theta is run at that shared length.
+     - Row ``systematic_offset`` at 0.2, 0.4 and 0.6 V at every corner (bench ``offset``), and the mean of the ``dc_error`` samples.
+   * - R3
+     - The DC error budget held the pair alone. The nfet_01v8 mirror adds 0.5 to 0.8 mV of sigma, so the old total reached 5.2 mV.
+     - Serious
+     - The budget carries the mirror at 80 um2 per device and totals 3.7 mV.
+     - The 40-sample ``dc_error`` row at every corner. Its closure over every corner is the work of the next phase.
+   * - R4
+     - In a configuration of kind models, drawn cells are simulated from their extraction but never checked for DRC or LVS, so a layout fault would trip nothing.
+     - Serious
+     - Each drawn cell gets a configuration of kind analog with one row on that block alone.
+     - ``signoff/amux_ota.toml`` and ``signoff/amux_switch.toml`` with the layout fault, which come with the layouts. Listed in ``signoff/pending`` until then.
+   * - R5
+     - A pfet_01v8 diode at 10 uA needs 1.36 V at ss_cold, so two stacked PMOS diodes cannot bias a cascode at 1.62 V.
+     - Serious
+     - Low-voltage cascodes with the cascode gates from their own branches, and the ibias pin near 0.9 V.
+     - Rows ``bias_margin`` and ``ibias_pin`` at every corner (bench ``bias``).
+   * - M1
+     - The settling lines did not follow from the plan's own figures.
+     - Minor
+     - The budget was recomputed to 820 ns.
+     - Row ``settling`` at every corner.
+   * - M2
+     - The transmission-gate NMOS has only 0.05 to 0.2 V of overdrive at ss_cold and 0.6 V.
+     - Minor
+     - The NMOS is sized for 3 kOhm there and the PMOS is kept small.
+     - ``ron_ohm`` printed by bench ``bbm``, and rows ``settling`` and ``noise``.
+   * - M3
+     - Theta alone does not set the second-stage current.
+     - Minor
+     - Slew and the ratioed-copy rule are applied as floors after the optimum.
+     - ``model/sizing.py`` prints the floors beside the optimum.
+   * - M4
+     - Figures against a lone maximum could pass by being negative.
+     - Minor
+     - ``error_mv`` of the function bench and ``leak_na`` are printed as magnitudes.
+     - Rows ``function`` and ``pin_leakage``.
+   * - M5
+     - The CPU time of the sign-off run was not measured.
+     - Minor
+     - Planted faults aim at rows of five runs or fewer.
+     - The first whole CI run, whose time is recorded in the design notes.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With vdd settled and the NMOS cascode gate at 0 V, the bench current only pulls the ibias pin towards vdd, and a bias whose cascode gate needs current from the PMOS mirror never starts. A fast supply ramp hides it.
+     - Serious
+     - The NMOS cascode gate is derived from the ibias path itself, so the bias has no zero-current state.
+     - Row ``startup``: a 100 us supply ramp, with the bench current applied 20 us after it, at every corner.
+   * - S2
+     - Ready is not tied to the 2 us settling time. At a faster sequencer clock, ready rises before the buffer has settled, and no row sees it.
+     - Serious
+     - The controller is not built yet. Its rule: a stated maximum clock frequency, a settle count of at least 2 us at that frequency, the flow constrained to it, and the function bench checking the error when ready rises.
+     - Listed in ``signoff/pending`` under ``amux_ctrl``.
+   * - S3
+     - A request during settling has no defined result, and ready may stay high from the previous conversion.
+     - Serious
+     - The controller is not built yet. Its rule: ready falls before the select changes, and a request during settling restarts the full count. Each case gets a test in the logic bench.
+     - Listed in ``signoff/pending`` under ``amux_ctrl``.
+   * - S4
+     - One 3 us transient for both steps leaves 1.5 us for each, so a buffer that needs 2.3 us still passes, and the figure is taken against the last transient value.
+     - Serious
+     - Each step has its own 4.5 us window, settling is measured against the DC operating point of the new input, and a step that never settles fails the run.
+     - Row ``settling`` (bench ``settling`` and its measurement ``bench/settle.py``, with tests in ``tests/test_settle.py``).
