@@ -30,7 +30,7 @@ vsel3 sel3 0 0
 .control
 noise v(out) vsrc1 lin 1 100k 100k
 setplot noise1
-let vn_nv = inoise_spectrum[0] * 1e9
+let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 .endc
 

@@ -33,4 +33,12 @@ cw_vbp vbp vss 20f
 cw_vbpc vbpc vss 20f
 cw_vbn vbn vss 30f
 
+* WIRE COUPLING
+* Each pin wire runs beside the common node for about 40 um at minimum metal 2
+* spacing, which couples about 2 fF into it around the off switch.
+ck_pin0 pin0 com 2f
+ck_pin1 pin1 com 2f
+ck_pin2 pin2 com 2f
+ck_pin3 pin3 com 2f
+
 .ends amux4

@@ -1,0 +1,38 @@
+amux_ota loop gain with the 2 pF load, broken at inn
+
+xbias ibias vbp vbpc vbn vdd 0 amux_bias
+xota inp inn out vbp vbpc vdd 0 amux_ota
+
+* SUPPLY AND BENCH CURRENT
+vdd vdd 0 {vdd}
+iib vdd ibias 10u
+
+* INPUT AND LOAD
+vsrc src 0 0.4
+rsrc src inp 1k
+xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* LOOP BREAK
+* The inductor closes the loop at dc only, and the capacitor injects the test signal at inn.
+lbreak out inn 1e6
+cbreak inject inn 1
+vinject inject 0 dc 0 ac 1
+
+.control
+save out inn
+ac dec 50 1 1g
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac f_unity when loop_db=0
+meas ac phase_unity find loop_phase when loop_db=0
+meas ac gain_dc find loop_db at=1
+let pm_deg = 180 + phase_unity
+let gbw_mhz = f_unity/1e6
+let gain_db = gain_dc
+echo "pm_deg = $&pm_deg"
+echo "gbw_mhz = $&gbw_mhz"
+echo "gain_db = $&gain_db"
+.endc
+
+.end

@@ -1,0 +1,25 @@
+amux_bias and amux_ota start-up from a slow supply ramp, bench current applied last
+
+xbias ibias vbp vbpc vbn vdd 0 amux_bias
+xota inp out out vbp vbpc vdd 0 amux_ota
+
+* SUPPLY AND BENCH CURRENT
+* The supply ramps over 100 us and the bench current rises from zero 20 us after it settles.
+vdd vdd 0 pwl(0 0 100u {vdd})
+iib vdd ibias pwl(0 0 120u 0 121u 10u)
+
+* INPUT AND LOAD
+vsrc src 0 0.4
+rsrc src inp 1k
+xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+.control
+save out inp
+tran 100n 200u
+meas tran out_end find v(out) at=200u
+meas tran inp_end find v(inp) at=200u
+let error_mv = 1000 * abs(out_end - inp_end)
+echo "error_mv = $&error_mv"
+.endc
+
+.end

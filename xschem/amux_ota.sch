@@ -1,0 +1,138 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Optima from model/sizing.py over the five corners (Enz, Design and Optimization of the
+Common-source Gain Stage, sections 5 and 6). Floors from the loop and margin benches.} -560 -640 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -560 -540 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -560 -510 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -480 -540 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -560 -480 0 0 {name=p4 lab=vbp}
+C {devices/ipin.sym} -560 -450 0 0 {name=p5 lab=vbpc}
+C {devices/iopin.sym} -480 -510 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -480 -480 0 0 {name=p7 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M5 L=2 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail, 10 uA copy of the bias source.
+Wide and long for a Vdsat near 60 mV, the headroom
+left under the pair at 0.6 V in, ss_cold} 60 -450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=M1 L=0.25 W=400 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 -280 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} -220 -250 0 0 {name=l6 lab=inp}
+C {devices/lab_pin.sym} -180 -220 0 0 {name=l7 lab=x}
+C {devices/lab_pin.sym} -180 -250 0 0 {name=l8 lab=tail}
+
+C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=M2 L=0.25 W=400 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pair, well on the common source.
+The xi optimum (IC 0.04, L = 1.63 at ff_hot) gives way to
+L = 0.25 from the input window. W = 400 meets the
+100 um2 matching floor (gm/ID about 18 /V at 5 uA)} -120 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -280 0 0 {name=l9 lab=tail}
+C {devices/lab_pin.sym} 180 -250 0 0 {name=l10 lab=inn}
+C {devices/lab_pin.sym} 220 -220 0 0 {name=l11 lab=d}
+C {devices/lab_pin.sym} 220 -250 0 0 {name=l12 lab=tail}
+
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=2 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 -130 0 0 {name=l13 lab=x}
+C {devices/lab_pin.sym} -220 -100 0 0 {name=l14 lab=d}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -180 -100 0 0 {name=l16 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3 L=2 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {mirror. L = 2 is the length shared with M6,
+which keeps flicker noise down. W = 60 is the
+ratioed copy of M6 at the Theta optimum density
+(IC 0.1 at ss_hot), above the 80 um2 matching floor} -120 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l17 lab=d}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l18 lab=d}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=2 W=300 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {3 x M5 for the 30 uA of M6} 660 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -430 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=cas}
+C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M8 L=1 W=150 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {3 x the bias cascode, so that M7 sits
+at the Vsd of the bias source it copies} 660 -270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l25 lab=cas}
+C {devices/lab_pin.sym} 580 -250 0 0 {name=l26 lab=vbpc}
+C {devices/lab_pin.sym} 620 -220 0 0 {name=l27 lab=out}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l28 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=360 nf=36 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {second stage. The Theta optimum at L = 2 (IC 0.097, 17.5 uA,
+W = 210 at ss_hot) left too little phase margin at ff_hot
+(49 deg at 13 uA), so phase margin binds at 30 uA. W = 6 x M3
+at the same L keeps the optimum current density and so
+the Vgs of M3 at every corner} 660 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l29 lab=out}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=x}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1 L=7.4 model=res_high_po spiceprefix=X mult=1}
+T {2.8 kOhm. Cancelling the zero of Cc plus Cgd and Cm
+of M6 takes 2.0 kOhm at tt and 2.5 kOhm at 125 C
+(model/sizing.py), so the zero stays in the left half
+plane at every corner} 260 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -280 0 0 {name=l33 lab=x}
+C {devices/lab_pin.sym} 400 -220 0 0 {name=l34 lab=nz}
+C {devices/lab_pin.sym} 380 -250 0 0 {name=l35 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=41.8 L=41.8 MF=1 spiceprefix=X}
+T {Cc 3.5 pF. GBW stays above 3 MHz at ss_hot
+and phase margin above 60 deg at ff_hot} 260 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -130 0 0 {name=l36 lab=nz}
+C {devices/lab_pin.sym} 400 -70 0 0 {name=l37 lab=out}
+
+C {devices/capa.sym} 1100 -400 0 0 {name=Cw_tail m=1 value=30f}
+C {devices/lab_pin.sym} 1100 -430 0 0 {name=l38 lab=tail}
+C {devices/lab_pin.sym} 1100 -370 0 0 {name=l39 lab=vss}
+C {devices/capa.sym} 1180 -400 0 0 {name=Cw_x m=1 value=20f}
+C {devices/lab_pin.sym} 1180 -430 0 0 {name=l40 lab=x}
+C {devices/lab_pin.sym} 1180 -370 0 0 {name=l41 lab=vss}
+C {devices/capa.sym} 1260 -400 0 0 {name=Cw_d m=1 value=20f}
+C {devices/lab_pin.sym} 1260 -430 0 0 {name=l42 lab=d}
+C {devices/lab_pin.sym} 1260 -370 0 0 {name=l43 lab=vss}
+C {devices/capa.sym} 1100 -250 0 0 {name=Cw_nz m=1 value=10f}
+C {devices/lab_pin.sym} 1100 -280 0 0 {name=l44 lab=nz}
+C {devices/lab_pin.sym} 1100 -220 0 0 {name=l45 lab=vss}
+C {devices/capa.sym} 1180 -250 0 0 {name=Cw_cas m=1 value=20f}
+C {devices/lab_pin.sym} 1180 -280 0 0 {name=l46 lab=cas}
+C {devices/lab_pin.sym} 1180 -220 0 0 {name=l47 lab=vss}
+T {wire loads} 1100 -480 0 0 0.2 0.2 {}
