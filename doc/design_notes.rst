@@ -1,0 +1,38 @@
+Design notes
+============
+
+These notes keep each design failure met while building amux4, with its cause and the fix. Figures are from ``signoff sim signoff/amux4.toml BENCH --corner CORNER`` on the schematics unless a note says otherwise.
+
+Buffer amplifier
+----------------
+
+- The second stage at its Theta optimum (about 13 uA at L = 2 um) left 49 degrees of phase margin at ff_hot, because the optimum does not see the pole at the first-stage output. We raised it to 30 uA, six copies of the mirror device, which is now a floor in ``model/sizing.py``.
+- With the mirror at its matching floor (40/2) and the second stage at 240/2, the phase margin at ff_hot was 67 degrees. Keeping the Theta optimum's current density instead (mirror 60/2, second stage 360/2) loads the first-stage output more and costs 6 degrees there (61.6 degrees), but gives the mirror 50% more area for matching. We kept the optimum density.
+- With a 4 pF Miller capacitor the loop GBW at ss_hot was 2.8 to 2.9 MHz, under the 3 MHz target. The capacitor is now 3.5 pF, which gives 3.2 MHz there.
+- pfet_01v8 at L = 2 um needs about 1.19 V of Vsg at 10 uA at ss_cold, which leaves vbp at only 0.43 V. The NMOS cascode of the vbp branch is sized so that its Vds still clears Vdsat there (75 mV of margin).
+
+Bias
+----
+
+- With a 22 kOhm resistor in the input branch, the NMOS current sources had only 47 mV above Vdsat at ff_hot with low resistor values. The resistor is now 30 kOhm, and the ibias pin stays at 1.05 V at ss_cold.
+- The vbpc diode at pfet 4/2 put vbpc at 0.15 V at ss_cold and left its NMOS sink 53 mV of margin. It is now 10/2.
+
+Switch and pin protection
+-------------------------
+
+- The transmission-gate NMOS at L = 0.15 um and W/L 10 gave 3.3 kOhm at ss_cold and 0.6 V, because the threshold rises at the minimum length. It is now 3/0.3, which gives 1.96 kOhm there and 2.46 kOhm at ss_hot.
+- The ESD resistor at L = 6.5 um reached 1054 Ohm at ss_hot, over the 1 kOhm noise budget, because of the high resistor corner and its positive temperature coefficient. It is now 6 um long (986 Ohm there).
+- A 5 x 5 um delay capacitor gave a 92 ns on-delay at ss_cold, too near 100 ns. It is now 4.5 x 4.5 um, for 41 to 73 ns over the corners.
+- The pfet clamp cannot be sized by its 12 nA leakage line, which would take tens of thousands of um. It has the footprint of the nfet clamp and leaks 0.14 nA at ff_hot.
+- The shortest dead time is at ff_hot (40.7 ns), not at ff_cold (50.9 ns) as the plan expected. At fast and hot with 1.62 V it is 31.3 ns, still above the 20 ns row.
+
+Benches and tools
+-----------------
+
+- Off-isolation read -147 dB at tt with no coupling between wires, which no layout would give. The top level now carries a 2 fF coupling estimate from each pin wire to the common node, and the figure is about -90 dB.
+- ``inoise_spectrum[0]`` fails in ngspice after a one-point ``.noise`` run (indexing a scalar), so the noise bench read no figure. It now reads ``inoise_spectrum`` itself.
+- signoff refused figures of a few uV printed in mV (offset, start-up, the function and DC error rows) as lacking their unit's prefix. Those benches list the figure in ``as_printed``.
+- A ``.meas`` threshold written as ``'vdd/2'`` inside ``.control`` fails, because the parameter is not visible there. The dead-time bench reads the high level of ``sel`` with ``meas find`` and halves it.
+- The model lines first given to the sizing script stopped ngspice with an undefined ``corner_factor``. The script now builds its model lines from the kit's library section for each corner and swaps in the resistor and capacitor corner files.
+- pfet_01v8 has a kink in weak inversion, so its slope factor fitted from the weak-inversion peak of gm/ID left a 14 to 21% residual. The fit now uses three decades below an IC of about 8, where the residual is under 6%, and the fitted n of pfet_01v8 is 1.9 to 2.5.
+- The kit's weak-inversion Cdg is several times the EKV transcapacitance, so the zero and the nulling resistor use the kit's own Cdg.
