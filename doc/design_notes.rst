@@ -36,3 +36,8 @@ Benches and tools
 - The model lines first given to the sizing script stopped ngspice with an undefined ``corner_factor``. The script now builds its model lines from the kit's library section for each corner and swaps in the resistor and capacitor corner files.
 - pfet_01v8 has a kink in weak inversion, so its slope factor fitted from the weak-inversion peak of gm/ID left a 14 to 21% residual. The fit now uses three decades below an IC of about 8, where the residual is under 6%, and the fitted n of pfet_01v8 is 1.9 to 2.5.
 - The kit's weak-inversion Cdg is several times the EKV transcapacitance, so the zero and the nulling resistor use the kit's own Cdg.
+
+Run time
+--------
+
+- The first whole ``signoff run signoff/amux4.toml`` on 8 cores took 42 s for the specification rows (600 mismatch operating points of the DC error included) and 2 s for the planted fault, as signoff printed them.

@@ -29,7 +29,7 @@ Findings of the first review
      - The DC error budget held the pair alone. The nfet_01v8 mirror adds 0.5 to 0.8 mV of sigma, so the old total reached 5.2 mV.
      - Serious
      - The budget carries the mirror at 80 um2 per device and totals 3.7 mV.
-     - The 40-sample ``dc_error`` row at every corner. Its closure over every corner is the work of the next phase.
+     - The 40-sample ``dc_error`` row at every corner, met on the schematics with a worst of 3.02 mV (ff_cold, 0.2 V).
    * - R4
      - In a configuration of kind models, drawn cells are simulated from their extraction but never checked for DRC or LVS, so a layout fault would trip nothing.
      - Serious

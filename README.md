@@ -38,9 +38,34 @@ The OTA is sized by the inversion coefficient with self-loading (Enz, Design and
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and the wire-load estimates, and comes from `signoff run signoff/amux4.toml` (the CI run) unless the table says otherwise. The limits are the specification's.
+The schematics are simulated with junction areas and the wire-load estimates of the top level. The limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| DC error, \|mean\| + 3 sigma of 40 samples, 0.2 to 0.6 V | 5 mV (stretch 3 mV) | 3.02 mV | ff_cold, 0.2 V | schematic |
+| Settling to 1 mV after a 0.2 V to 0.6 V channel switch | 2000 ns (stretch 1000 ns) | 370 ns | ss_cold | schematic |
+| Phase margin with 2 pF | at least 55 deg | 61.6 deg | ff_hot | schematic |
+| Off-isolation, adjacent channel, 1 MHz | -60 dB or better | -87.8 dB | ss_hot | schematic |
+| Off-channel pin leakage, 0.2 to 0.6 V | 30 nA at ff_hot | 10.6 nA | ff_hot | schematic |
+| Input-referred noise at 100 kHz and 125 C, estimated from .noise | 50 nV/rtHz | 40.5 nV/rtHz | ss corners | schematic |
+| Supply current with bias | 150 uA at tt | 70.6 uA | tt | schematic |
+| Function, worst error 2 us after each switch | 5 mV | 0.13 mV | ff_hot | schematic |
+| Model agreement on settling time | 10% | not built | | model |
+| Controller bench, reset test and slack | 0 failures, 0 unknown, no negative slack | not built | | |
+
+The design review added rows of its own, which hold at every corner:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| Input pair Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 114 mV | ff_hot, 0.2 V |
+| Tail Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 75.7 mV | ss_cold, 0.6 V |
+| Systematic offset, 0.2 to 0.6 V | 0.5 mV | 0.11 mV | ff_hot, 0.6 V |
+| Least bias device Vds above Vdsat | at least 0 mV | 74.6 mV | ss_cold |
+| ibias pin voltage | 1.2 V | 1.05 V | ss_cold |
+| Error after a slow start-up, bench current after the supply | 5 mV | 0.06 mV | ff_hot |
+| Break-before-make dead time | at least 20 ns | 40.7 ns | ff_hot |
+
+Every figure in these tables is from the schematics, from the run of `signoff run signoff/amux4.toml` in `make test` on 2026-12-25 (five corners, 40 mismatch samples for the DC error). No layout is drawn yet, so nothing is extracted. The DC error meets its limit and misses the 3 mV stretch row by 0.02 mV at ff_cold.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
