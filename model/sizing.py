@@ -38,7 +38,8 @@ SECOND_LENGTH = 2.0
 PAIR_LENGTH = 0.25  # fixed by the input window
 MIRROR_CURRENT = 5e-6
 # The loop bench at ff_hot gave 49 degrees of phase margin with the Theta optimum (13 uA),
-# because the first-stage pole is not in the optimum, and 67 degrees at 30 uA.
+# because the first-stage pole is not in the optimum, and 61.6 degrees at 30 uA with the
+# optimum current density (mirror 60/2, second stage 360/2).
 STABILITY_CURRENT = 30e-6
 PAIR_AREA = 100.0  # um2, offset budget
 MIRROR_AREA = 80.0  # um2, offset budget
