@@ -3,12 +3,15 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = amux_esd amux_switch amux_ota amux_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+DRAWN = amux_ota amux_switch
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS = xschem ngspice signoff patch
+TOOLS = xschem ngspice magic signoff patch
 
-.PHONY: all setup netlists function sizing test pytest signoff clean
+.PHONY: all setup netlists layout function sizing test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 # SET-UP
 setup: build/setup.stamp
@@ -27,6 +30,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+# LAYOUT
+# Generated subcells are named by a hash of their parameters and shared between
+# cells, so every cell is drawn into one folder, one Magic run at a time.
+layout: $(LAYOUTS)
+
+.NOTPARALLEL: layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+		&& test -s $*.gds && test -s $*.mag \
+		&& echo "LAYOUT OK $*" || { tail -20 $*.log; echo "LAYOUT FAIL $*"; exit 1; }
+
 # MAIN JOB
 function: setup netlists
 	signoff sim signoff/amux4.toml function --corner tt
@@ -35,12 +50,12 @@ sizing: setup
 	$(PYTHON) model/sizing.py
 
 # TESTS
-test: setup netlists pytest signoff
+test: setup netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

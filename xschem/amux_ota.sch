@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=M1 L=0.25 W=400 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=M1 L=0.25 W=800 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -220 -250 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} -180 -220 0 0 {name=l7 lab=x}
 C {devices/lab_pin.sym} -180 -250 0 0 {name=l8 lab=tail}
 
-C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=M2 L=0.25 W=400 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=M2 L=0.25 W=800 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1 L=7.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 T {2.8 kOhm. Cancelling the zero of Cc plus Cgd and Cm
 of M6 takes 2.0 kOhm at tt and 2.5 kOhm at 125 C
 (model/sizing.py), so the zero stays in the left half
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 400 -280 0 0 {name=l33 lab=x}
 C {devices/lab_pin.sym} 400 -220 0 0 {name=l34 lab=nz}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l35 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=41.8 L=41.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=2 spiceprefix=X}
 T {Cc 3.5 pF. GBW stays above 3 MHz at ss_hot
 and phase margin above 60 deg at ff_hot} 260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l36 lab=nz}
