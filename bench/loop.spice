@@ -10,7 +10,8 @@ iib vdd ibias 10u
 * INPUT AND LOAD
 vsrc src 0 0.4
 rsrc src inp 1k
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+.include bench/conditions.spice
+xload out 0 sampling_load
 
 * LOOP BREAK
 * The inductor closes the loop at dc only, and the capacitor injects the test signal at inn.

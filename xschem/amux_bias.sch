@@ -92,9 +92,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=M8 L=2 W=10 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {narrow diode. Its Vsg exceeds that of M7 by
-0.14 to 0.19 V over the corners, which is the Vsd
-left to M6 and to the OTA load} 660 -600 0 0 0.2 0.2 {}
+T {narrow diode. Its Vsg exceeds that of M7,
+and the difference is the Vsd left to M6
+and to the OTA load} 660 -600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -580 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 580 -550 0 0 {name=l29 lab=vbpc}
 C {devices/lab_pin.sym} 620 -520 0 0 {name=l30 lab=vbpc}

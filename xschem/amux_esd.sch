@@ -9,7 +9,7 @@ C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=core}
 C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=6 model=res_high_po spiceprefix=X mult=1}
-T {series resistor: 830 Ohm at tt, 990 Ohm at ss_hot, under the 1 kOhm noise budget} -200 50 0 0 0.2 0.2 {}
+T {series resistor, under the 1 kOhm noise budget at ss_hot with the high resistor corner} -200 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=core}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
@@ -17,7 +17,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M2 L=0.5 W=480 nf=48 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clamp to vdd: same footprint as M1. It leaks only 0.14 nA at ff_hot, so leakage does not bind} 380 -110 0 0 0.2 0.2 {}
+T {clamp to vdd: same footprint as M1. Its leakage is far below that of M1, so leakage does not bind} 380 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -130 2 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 320 -70 2 0 {name=l6 lab=core}
@@ -26,7 +26,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 L=0.5 W=480 nf=48 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clamp to vss: W set by leakage, 10.7 nA at ff_hot and 0.6 V against 12 nA} 380 90 0 0 0.2 0.2 {}
+T {clamp to vss: W set by the 12 nA leakage budget at ff_hot and 0.6 V} 380 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 70 2 0 {name=l8 lab=core}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 320 130 2 0 {name=l10 lab=vss}

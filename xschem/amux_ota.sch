@@ -40,9 +40,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pair, well on the common source.
-The xi optimum (IC 0.04, L = 1.63 at ff_hot) gives way to
-L = 0.25 from the input window. W = 400 meets the
-100 um2 matching floor (gm/ID about 18 /V at 5 uA)} -120 -330 0 0 0.2 0.2 {}
+The xi optimum gives way to L = 0.25 from the
+input window. W = 800 for 200 um2 a device,
+the matching floor of the 3 mV stretch DC error} -120 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -280 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l11 lab=d}
@@ -95,44 +95,28 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=360 nf=36 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {second stage. The Theta optimum at L = 2 (IC 0.097, 17.5 uA,
-W = 210 at ss_hot) left too little phase margin at ff_hot
-(49 deg at 13 uA), so phase margin binds at 30 uA. W = 6 x M3
-at the same L keeps the optimum current density and so
-the Vgs of M3 at every corner} 660 -120 0 0 0.2 0.2 {}
+T {second stage. The Theta optimum at L = 2 leaves
+too little phase margin at ff_hot, so phase margin
+sets 30 uA. W = 6 x M3 at the same L keeps the
+mirror's current density, so M3 and M6 share Vgs
+at every corner} 660 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vss}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
-T {2.8 kOhm. Cancelling the zero of Cc plus Cgd and Cm
-of M6 takes 2.0 kOhm at tt and 2.5 kOhm at 125 C
-(model/sizing.py), so the zero stays in the left half
-plane at every corner} 260 -560 0 0 0.2 0.2 {}
+T {nulling resistor at the 1.41 um drawn width.
+Long enough to put the zero of Cc, Cgd and Cm
+of M6 in the left half plane at every corner,
+where it adds phase at ff_hot} 260 -560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -280 0 0 {name=l33 lab=x}
 C {devices/lab_pin.sym} 400 -220 0 0 {name=l34 lab=nz}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l35 lab=vss}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=2 spiceprefix=X}
-T {Cc 3.5 pF. GBW stays above 3 MHz at ss_hot
-and phase margin above 60 deg at ff_hot} 260 -20 0 0 0.2 0.2 {}
+T {Cc 3.5 pF as two MIM units of 30 um or less.
+Sets GBW at ss_hot against phase margin at ff_hot} 260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l36 lab=nz}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l37 lab=out}
 
-C {devices/capa.sym} 1100 -400 0 0 {name=Cw_tail m=1 value=30f}
-C {devices/lab_pin.sym} 1100 -430 0 0 {name=l38 lab=tail}
-C {devices/lab_pin.sym} 1100 -370 0 0 {name=l39 lab=vss}
-C {devices/capa.sym} 1180 -400 0 0 {name=Cw_x m=1 value=20f}
-C {devices/lab_pin.sym} 1180 -430 0 0 {name=l40 lab=x}
-C {devices/lab_pin.sym} 1180 -370 0 0 {name=l41 lab=vss}
-C {devices/capa.sym} 1260 -400 0 0 {name=Cw_d m=1 value=20f}
-C {devices/lab_pin.sym} 1260 -430 0 0 {name=l42 lab=d}
-C {devices/lab_pin.sym} 1260 -370 0 0 {name=l43 lab=vss}
-C {devices/capa.sym} 1100 -250 0 0 {name=Cw_nz m=1 value=10f}
-C {devices/lab_pin.sym} 1100 -280 0 0 {name=l44 lab=nz}
-C {devices/lab_pin.sym} 1100 -220 0 0 {name=l45 lab=vss}
-C {devices/capa.sym} 1180 -250 0 0 {name=Cw_cas m=1 value=20f}
-C {devices/lab_pin.sym} 1180 -280 0 0 {name=l46 lab=cas}
-C {devices/lab_pin.sym} 1180 -220 0 0 {name=l47 lab=vss}
-T {wire loads} 1100 -480 0 0 0.2 0.2 {}

@@ -29,10 +29,6 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=l5 lab=selb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=sel}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l8 lab=vss}
-C {devices/capa.sym} 100 0 0 0 {name=Cw_selb m=1 value=1f}
-T {wire load} 130 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 -30 2 0 {name=l9 lab=selb}
-C {devices/lab_pin.sym} 100 30 2 0 {name=l10 lab=vss}
 T {STARVED DELAY} 260 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,13 +58,9 @@ C {devices/lab_pin.sym} 280 250 0 0 {name=l20 lab=vbn}
 C {devices/lab_pin.sym} 320 280 2 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 320 250 2 0 {name=l22 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 0 0 {name=C1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-T {43 fF, so 1 uA reaches the ready trip 40 to 75 ns after sel rises} 530 -40 0 0 0.2 0.2 {}
+T {43 fF, so 1 uA reaches the ready trip 30 to 100 ns after sel rises} 530 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -60 2 0 {name=l23 lab=ramp}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l24 lab=vss}
-C {devices/capa.sym} 500 380 0 0 {name=Cw_ramp m=1 value=1f}
-T {wire load} 530 370 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 350 2 0 {name=l25 lab=ramp}
-C {devices/lab_pin.sym} 500 410 2 0 {name=l26 lab=vss}
 T {READY GATE} 860 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,10 +98,6 @@ C {devices/lab_pin.sym} 1120 70 2 0 {name=l39 lab=ready}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l40 lab=selb}
 C {devices/lab_pin.sym} 1120 130 2 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1120 100 2 0 {name=l42 lab=vss}
-C {devices/capa.sym} 1250 0 0 0 {name=Cw_ready m=1 value=1f}
-T {wire load} 1280 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1250 -30 2 0 {name=l43 lab=ready}
-C {devices/lab_pin.sym} 1250 30 2 0 {name=l44 lab=vss}
 T {GATE DRIVERS} 1460 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,19 +135,12 @@ C {devices/lab_pin.sym} 1820 70 2 0 {name=l57 lab=gate_n}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l58 lab=gate_p}
 C {devices/lab_pin.sym} 1820 130 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1820 100 2 0 {name=l60 lab=vss}
-C {devices/capa.sym} 1650 300 0 0 {name=Cw_gate_p m=1 value=2f}
-T {wire loads, gate lines run to the transmission gate} 1680 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1650 270 2 0 {name=l61 lab=gate_p}
-C {devices/lab_pin.sym} 1650 330 2 0 {name=l62 lab=vss}
-C {devices/capa.sym} 1950 300 0 0 {name=Cw_gate_n m=1 value=2f}
-C {devices/lab_pin.sym} 1950 270 2 0 {name=l63 lab=gate_n}
-C {devices/lab_pin.sym} 1950 330 2 0 {name=l64 lab=vss}
 T {TRANSMISSION GATE} 2160 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=M14 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {off from 0.2 to 0.6 V, W matches M15 so that their overlap feedthrough cancels} 2280 -110 0 0 0.2 0.2 {}
+T {off from 0.2 to 0.6 V, so it releases no channel charge there. The same W as M15 cancels only the overlap feedthrough, and the channel charge of M15 stays as a pedestal on com} 2280 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -130 2 0 {name=l65 lab=in}
 C {devices/lab_pin.sym} 2180 -100 0 0 {name=l66 lab=gate_p}
 C {devices/lab_pin.sym} 2220 -70 2 0 {name=l67 lab=com}
@@ -168,7 +149,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M15 L=0.3 W=3 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 10 for 2.5 kOhm or less at 0.6 V in. L is 0.3 because the threshold rises at 0.15 (3.3 kOhm at ss_cold with the same W/L)} 2280 90 0 0 0.2 0.2 {}
+T {W/L 10 for the 3 kOhm budget at 0.6 V in, ss_cold. L is 0.3 because the threshold rises at 0.15} 2280 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 70 2 0 {name=l69 lab=in}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l70 lab=gate_n}
 C {devices/lab_pin.sym} 2220 130 2 0 {name=l71 lab=com}
