@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = amux_esd amux_switch amux_ota amux_bias
+CELLS = amux_esd amux_switch amux_keeper amux_ota amux_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = amux_ota amux_switch
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)

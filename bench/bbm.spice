@@ -1,4 +1,6 @@
-break-before-make dead time and on-resistance of amux_switch
+break-before-make dead time, charge-injection pedestal and on-resistance of amux_switch
+
+.include bench/conditions.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -16,14 +18,15 @@ rsource1 source1 pad1 1k
 xesd1 pad1 core1 vdd 0 amux_esd
 xswitch1 core1 com sel1 vbn vdd 0 amux_switch
 
-* OTA INPUT
-xload com 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+* BUFFER AND ADC LOAD
+xota com out out vbp vbpc vdd 0 amux_ota
+xload out 0 sampling_load
 
 * SELECTS
-vsel0 seldrive0 0 pwl(0 {vdd} 200n {vdd} 202n 0)
-rsel0 seldrive0 sel0 1k
-vsel1 seldrive1 0 pwl(0 0 200n 0 202n {vdd})
-rsel1 seldrive1 sel1 1k
+vsel0 drive0 0 pwl(0 {vdd} 200n {vdd} 202n 0)
+xseldrive0 drive0 sel0 select_driver
+vsel1 drive1 0 pwl(0 0 200n 0 202n {vdd})
+xseldrive1 drive1 sel1 select_driver
 
 * CONDUCTANCE PROBES
 * Each select also drives a replica switch held at its pin voltage with 0.1 V
@@ -47,7 +50,7 @@ op
 let ron_ohm = (v(ronin) - v(roncom)) / 10u
 echo "ron_ohm = $&ron_ohm"
 
-save i(vprobein0) i(vprobecom0) i(vprobein1) i(vprobecom1) v(sel0) v(sel1)
+save i(vprobein0) i(vprobecom0) i(vprobein1) i(vprobecom1) v(sel0) v(sel1) v(com)
 tran 0.1n 500n 0 0.2n
 let conductance0 = (i(vprobecom0) - i(vprobein0)) / 0.2
 let conductance1 = (i(vprobecom1) - i(vprobein1)) / 0.2
@@ -65,12 +68,21 @@ let sel_mid = 0.5 * sel_high
 meas tran fall_time when v(sel0) = sel_mid fall=1
 meas tran rise_time when v(sel1) = sel_mid rise=1
 
+* PEDESTAL
+* com floats on the buffer input between the two switches, so its step from the
+* settled 0.2 V is the charge that the opening switch leaves behind.
+let dead_mid = (off_time + on_time) / 2
+meas tran com_before find v(com) at=190n
+meas tran com_dead find v(com) at=dead_mid
+let pedestal_mv = (com_dead - com_before) * 1000
+
 let dead_ns = (on_time - off_time) * 1e9
 let off_ns = (off_time - fall_time) * 1e9
 let on_ns = (on_time - rise_time) * 1e9
 echo "dead_ns = $&dead_ns"
 echo "off_ns = $&off_ns"
 echo "on_ns = $&on_ns"
+echo "pedestal_mv = $&pedestal_mv"
 .endc
 
 .end

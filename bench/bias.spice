@@ -1,5 +1,7 @@
 amux_bias headroom and ibias pin voltage, loaded by the OTA and four drivers
 
+.include bench/conditions.spice
+
 xbias ibias vbp vbpc vbn vdd 0 amux_bias
 xota inp out out vbp vbpc vdd 0 amux_ota
 
@@ -10,7 +12,7 @@ iib vdd ibias 10u
 * OTA INPUT AND LOAD
 vsrc src 0 0.4
 rsrc src inp 1k
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+xload out 0 sampling_load
 
 * DRIVER STARVED DEVICES
 xdrv0 vdd vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

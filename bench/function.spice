@@ -1,6 +1,7 @@
 amux4 power-up and a pass through all four channels
 
 .include netlist/amux4.spice
+.include bench/conditions.spice
 
 xdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4
 
@@ -19,15 +20,19 @@ rsrc2 src2 ain2 1k
 rsrc3 src3 ain3 1k
 
 * ADC SAMPLING LOAD
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mf=1 m=1
+xload out 0 sampling_load
 
 * SELECTS
 * All low through the supply ramp, then one channel at a time, each held 2.1 us.
 .param tedge=2n
-vsel0 sel0 0 pwl(0 0 3.0u 0 '3.0u+tedge' {vdd} 5.1u {vdd} '5.1u+tedge' 0)
-vsel1 sel1 0 pwl(0 0 5.1u 0 '5.1u+tedge' {vdd} 7.2u {vdd} '7.2u+tedge' 0)
-vsel2 sel2 0 pwl(0 0 7.2u 0 '7.2u+tedge' {vdd} 9.3u {vdd} '9.3u+tedge' 0)
-vsel3 sel3 0 pwl(0 0 9.3u 0 '9.3u+tedge' {vdd})
+vsel0 drive0 0 pwl(0 0 3.0u 0 '3.0u+tedge' {vdd} 5.1u {vdd} '5.1u+tedge' 0)
+xseldrive0 drive0 sel0 select_driver
+vsel1 drive1 0 pwl(0 0 5.1u 0 '5.1u+tedge' {vdd} 7.2u {vdd} '7.2u+tedge' 0)
+xseldrive1 drive1 sel1 select_driver
+vsel2 drive2 0 pwl(0 0 7.2u 0 '7.2u+tedge' {vdd} 9.3u {vdd} '9.3u+tedge' 0)
+xseldrive2 drive2 sel2 select_driver
+vsel3 drive3 0 pwl(0 0 9.3u 0 '9.3u+tedge' {vdd})
+xseldrive3 drive3 sel3 select_driver
 
 .control
 save out src0 src1 src2 src3

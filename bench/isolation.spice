@@ -1,6 +1,7 @@
 amux4 off-isolation of the adjacent channel at 1 MHz
 
 .include netlist/amux4.spice
+.include bench/conditions.spice
 
 xdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4
 
@@ -21,13 +22,17 @@ rsrc2 src2 ain2 1k
 rsrc3 src3 ain3 1k
 
 * ADC SAMPLING LOAD
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mf=1 m=1
+xload out 0 sampling_load
 
 * SELECTS
-vsel0 sel0 0 0
-vsel1 sel1 0 {vdd}
-vsel2 sel2 0 0
-vsel3 sel3 0 0
+vsel0 drive0 0 0
+xseldrive0 drive0 sel0 select_driver
+vsel1 drive1 0 {vdd}
+xseldrive1 drive1 sel1 select_driver
+vsel2 drive2 0 0
+xseldrive2 drive2 sel2 select_driver
+vsel3 drive3 0 0
+xseldrive3 drive3 sel3 select_driver
 
 .control
 save out src0

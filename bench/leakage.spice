@@ -1,5 +1,7 @@
 off-channel pin leakage of amux_esd and amux_switch
 
+.include bench/conditions.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -10,16 +12,16 @@ vpin0 source0 0 0.4
 rsource0 source0 pad0 1k
 xesd0 pad0 core0 vdd 0 amux_esd
 xswitch0 core0 com sel0 vbn vdd 0 amux_switch
-vsel0 seldrive0 0 {vdd}
-rsel0 seldrive0 sel0 1k
+vsel0 drive0 0 {vdd}
+xseldrive0 drive0 sel0 select_driver
 
 * CHANNEL 1 OFF
 vpin1 source1 0 0.4
 rsource1 source1 pad1 1k
 xesd1 pad1 core1 vdd 0 amux_esd
 xswitch1 core1 com sel1 vbn vdd 0 amux_switch
-vsel1 seldrive1 0 0
-rsel1 seldrive1 sel1 1k
+vsel1 drive1 0 0
+xseldrive1 drive1 sel1 select_driver
 
 .control
 save i(vpin1)

@@ -1,5 +1,7 @@
 amux_ota systematic offset in unity gain, no mismatch
 
+.include bench/conditions.spice
+
 xbias ibias vbp vbpc vbn vdd 0 amux_bias
 xota inp out out vbp vbpc vdd 0 amux_ota
 
@@ -10,7 +12,7 @@ iib vdd ibias 10u
 * INPUT AND LOAD
 vsrc src 0 {vin}
 rsrc src inp 1k
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+xload out 0 sampling_load
 
 .control
 op

@@ -3,13 +3,15 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 TOLERANCE_V = 1e-3
-WINDOW_KEYS = ("t_rise", "t_rise_end", "vref_rise", "t_fall", "t_fall_end", "vref_fall")
+WINDOW_KEY = re.compile(r"(?P<field>t|vref)_(?P<name>[a-z]+?)(?P<end>_end)?")
+FIELDS = ("start", "end", "reference")
 
 
 class MeasurementError(Exception):
@@ -17,24 +19,31 @@ class MeasurementError(Exception):
 
 
 def read_windows(path):
+    """Step windows from "t_NAME=.. t_NAME_end=.. vref_NAME=.." fields, by NAME."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
-    fields = {}
+    windows = {}
     for token in path.read_text().split():
         key, equals, value = token.partition("=")
-        if not equals or key not in WINDOW_KEYS:
+        match = WINDOW_KEY.fullmatch(key)
+        if not equals or not match or (match["field"] == "vref" and match["end"]):
             raise MeasurementError(f"{path}: unexpected field {token!r}")
         try:
-            fields[key] = float(value)
+            number = float(value)
         except ValueError:
             raise MeasurementError(f"{path}: {key} is not a number: {value!r}") from None
-        if not math.isfinite(fields[key]):
+        if not math.isfinite(number):
             raise MeasurementError(f"{path}: {key} is not finite")
-    missing = [key for key in WINDOW_KEYS if key not in fields]
-    if missing:
-        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
-    return fields
+        field = "reference" if match["field"] == "vref" else "end" if match["end"] else "start"
+        windows.setdefault(match["name"], {})[field] = number
+    if not windows:
+        raise MeasurementError(f"{path}: no step window")
+    for name, window in windows.items():
+        missing = [key for field, key in zip(FIELDS, (f"t_{name}", f"t_{name}_end", f"vref_{name}")) if field not in window]
+        if missing:
+            raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    return windows
 
 
 def read_waveform(path):
@@ -91,11 +100,15 @@ def measure(run_dir):
     run_dir = Path(run_dir)
     windows = read_windows(run_dir / "settling_ref.txt")
     time, voltage = read_waveform(run_dir / "settling.txt")
-    if abs(windows["vref_rise"] - windows["vref_fall"]) < 10 * TOLERANCE_V:
-        raise MeasurementError("the two reference levels are equal, so no step was made")
-    rise = settle_time(time, voltage, windows["t_rise"], windows["t_rise_end"], windows["vref_rise"])
-    fall = settle_time(time, voltage, windows["t_fall"], windows["t_fall_end"], windows["vref_fall"])
-    return {"settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
+    figures = {}
+    for name, window in windows.items():
+        before = np.interp(window["start"], time, voltage)
+        if abs(before - window["reference"]) < 10 * TOLERANCE_V:
+            raise MeasurementError(f"step {name} starts at its own reference, so no step was made")
+        settled = settle_time(time, voltage, window["start"], window["end"], window["reference"])
+        figures[f"settle_{name}_ns"] = settled * 1e9
+    figures["settle_ns"] = max(figures.values())
+    return figures
 
 
 def main():

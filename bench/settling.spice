@@ -1,6 +1,7 @@
 amux4 settling after a channel switch, 0.2 V to 0.6 V and back
 
 .include netlist/amux4.spice
+.include bench/conditions.spice
 
 xdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4
 
@@ -19,15 +20,19 @@ rsrc2 src2 ain2 1k
 rsrc3 src3 ain3 1k
 
 * ADC SAMPLING LOAD
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mf=1 m=1
+xload out 0 sampling_load
 
 * SELECTS
 * The dc values set up the reference operating points. The transient starts on channel 0,
 * rises to channel 1 at 0.5 us and falls back at 5 us, so each step gets 4.5 us.
-vsel0 sel0 0 dc 0 pwl(0 {vdd} 500n {vdd} 502n 0 5000n 0 5002n {vdd})
-vsel1 sel1 0 dc {vdd} pwl(0 0 500n 0 502n {vdd} 5000n {vdd} 5002n 0)
-vsel2 sel2 0 0
-vsel3 sel3 0 0
+vsel0 drive0 0 dc 0 pwl(0 {vdd} 500n {vdd} 502n 0 5000n 0 5002n {vdd})
+xseldrive0 drive0 sel0 select_driver
+vsel1 drive1 0 dc {vdd} pwl(0 0 500n 0 502n {vdd} 5000n {vdd} 5002n 0)
+xseldrive1 drive1 sel1 select_driver
+vsel2 drive2 0 0
+xseldrive2 drive2 sel2 select_driver
+vsel3 drive3 0 0
+xseldrive3 drive3 sel3 select_driver
 
 .control
 save out vdd

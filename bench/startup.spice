@@ -1,5 +1,7 @@
 amux_bias and amux_ota start-up from a slow supply ramp, bench current applied last
 
+.include bench/conditions.spice
+
 xbias ibias vbp vbpc vbn vdd 0 amux_bias
 xota inp out out vbp vbpc vdd 0 amux_ota
 
@@ -11,7 +13,7 @@ iib vdd ibias pwl(0 0 120u 0 121u 10u)
 * INPUT AND LOAD
 vsrc src 0 0.4
 rsrc src inp 1k
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+xload out 0 sampling_load
 
 .control
 save out inp

@@ -37,11 +37,10 @@ SLEW = 1.8e6  # V/s
 SECOND_LENGTH = 2.0
 PAIR_LENGTH = 0.25  # fixed by the input window
 MIRROR_CURRENT = 5e-6
-# The loop bench at ff_hot gave 49 degrees of phase margin with the Theta optimum (13 uA),
-# because the first-stage pole is not in the optimum, and 61.6 degrees at 30 uA with the
-# optimum current density (mirror 60/2, second stage 360/2).
+# The Theta optimum leaves too little phase margin at ff_hot in the loop bench, because the
+# first-stage pole is not in the optimum, so phase margin sets the second-stage current.
 STABILITY_CURRENT = 30e-6
-PAIR_AREA = 100.0  # um2, offset budget
+PAIR_AREA = 200.0  # um2, offset budget of the 3 mV stretch DC error
 MIRROR_AREA = 80.0  # um2, offset budget
 SHEET = 325.0  # Ohm/sq, res_high_po at tt
 

@@ -14,6 +14,9 @@ xsw1 pin1 com sel1 vbn vdd vss amux_switch
 xsw2 pin2 com sel2 vbn vdd vss amux_switch
 xsw3 pin3 com sel3 vbn vdd vss amux_switch
 
+* IDLE KEEPER
+xkeep sel0 sel1 sel2 sel3 com vdd vss amux_keeper
+
 * BUFFER
 xota com out out vbp vbpc vdd vss amux_ota
 

@@ -129,3 +129,25 @@ def test_waveform_shorter_than_window_fails(tmp_path):
     write_run(tmp_path, time[keep], voltage[keep], windows)
     with pytest.raises(settle.MeasurementError, match="before the window end"):
         settle.measure(tmp_path)
+
+
+# ONE NAMED WINDOW
+def test_single_window_of_any_name(tmp_path):
+    time = np.linspace(0, 4e-6, 40001)
+    voltage = exponential(time, 0.5e-6, 0.0, 0.6)
+    write_run(tmp_path, time, voltage, {"t_first": 0.5e-6, "t_first_end": 4e-6, "vref_first": 0.6})
+    figures = settle.measure(tmp_path)
+    expected = TAU * math.log(0.6 / 1e-3) * 1e9
+    assert figures["settle_first_ns"] == pytest.approx(expected, rel=0.01)
+    assert figures["settle_ns"] == figures["settle_first_ns"]
+
+
+@pytest.mark.parametrize("field", ["vref_first_end=0.6", "window=3", "t_First=1e-6"])
+def test_unexpected_field_fails(tmp_path, field):
+    time = np.linspace(0, 4e-6, 40001)
+    voltage = exponential(time, 0.5e-6, 0.0, 0.6)
+    write_run(tmp_path, time, voltage, {"t_first": 0.5e-6, "t_first_end": 4e-6, "vref_first": 0.6})
+    with open(tmp_path / "settling_ref.txt", "a") as reference:
+        reference.write(f" {field}")
+    with pytest.raises(settle.MeasurementError, match="unexpected field"):
+        settle.measure(tmp_path)
