@@ -28,7 +28,7 @@ SCALE = "v-sweep"
 
 # AMUX4 TARGETS
 LOAD = 2e-12
-MILLER = 3.5e-12  # the largest that keeps GBW above 3 MHz at ss_hot in the loop bench
+MILLER = 4.4e-12  # phase margin at ff_hot in the loop bench, with the mirror at its matching floor
 GBW_LOW = 3e6
 GBW_HIGH = 9e6
 POLE_RATIO = 2.5  # second-stage unity-gain frequency over the loop GBW
@@ -41,7 +41,7 @@ MIRROR_CURRENT = 5e-6
 # first-stage pole is not in the optimum, so phase margin sets the second-stage current.
 STABILITY_CURRENT = 30e-6
 PAIR_AREA = 200.0  # um2, offset budget of the 3 mV stretch DC error
-MIRROR_AREA = 80.0  # um2, offset budget
+MIRROR_AREA = 240.0  # um2, offset budget of the 3 mV stretch DC error
 SHEET = 325.0  # Ohm/sq, res_high_po at tt
 
 

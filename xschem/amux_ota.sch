@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 180 -250 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l11 lab=d}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l12 lab=tail}
 
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=2 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=2 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,14 +57,14 @@ C {devices/lab_pin.sym} -220 -100 0 0 {name=l14 lab=d}
 C {devices/lab_pin.sym} -180 -70 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -180 -100 0 0 {name=l16 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3 L=2 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3 L=2 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {mirror. L = 2 is the length shared with M6,
-which keeps flicker noise down. W = 60 is the
-ratioed copy of M6 at the Theta optimum density
-(IC 0.1 at ss_hot), above the 80 um2 matching floor} -120 -40 0 0 0.2 0.2 {}
+which keeps flicker noise down. W = 120 for
+240 um2 a device, the matching floor of the
+3 mV stretch DC error, below the Theta density} -120 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l17 lab=d}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l18 lab=d}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l19 lab=vss}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l28 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=360 nf=36 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=720 nf=72 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
 T {nulling resistor at the 1.41 um drawn width.
 Long enough to put the zero of Cc, Cgd and Cm
 of M6 in the left half plane at every corner,
@@ -114,9 +114,10 @@ C {devices/lab_pin.sym} 400 -280 0 0 {name=l33 lab=x}
 C {devices/lab_pin.sym} 400 -220 0 0 {name=l34 lab=nz}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l35 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=2 spiceprefix=X}
-T {Cc 3.5 pF as two MIM units of 30 um or less.
-Sets GBW at ss_hot against phase margin at ff_hot} 260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=3 spiceprefix=X}
+T {Cc 4.4 pF as three MIM units of 30 um or less.
+Phase margin at ff_hot with the doubled second stage
+sets it, at the cost of GBW at ss_hot} 260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l36 lab=nz}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l37 lab=out}
 
