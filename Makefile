@@ -9,7 +9,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS = xschem ngspice magic signoff patch
 
-.PHONY: all setup netlists layout function sizing test pytest signoff clean
+.PHONY: all setup netlists layout function sizing crossings test pytest signoff clean
 
 all: netlists layout
 
@@ -48,6 +48,12 @@ function: setup netlists
 
 sizing: setup
 	$(PYTHON) model/sizing.py
+
+# Each block's shortest bench at the crossings of process, supply, temperature and
+# passives that the sign-off corners leave out. Run once, outside CI.
+crossings: setup netlists
+	signoff run crossings/crossings.toml
+	$(PYTHON) crossings/report.py > build/crossings.rst && mv build/crossings.rst doc/crossings.rst
 
 # TESTS
 test: setup netlists layout pytest signoff
