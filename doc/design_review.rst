@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again later from the plan and the specification alone. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
+The plan was reviewed before any circuit existed, again later from the plan and the specification alone, and a third time once the first cut had been run at the corners and at crossings. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
 
 Findings of the first review
 ----------------------------
@@ -29,12 +29,12 @@ Findings of the first review
      - The DC error budget held the pair alone. The nfet_01v8 mirror adds 0.5 to 0.8 mV of sigma, so the old total reached 5.2 mV.
      - Serious
      - The budget carries the mirror at 80 um2 per device and totals 3.7 mV.
-     - The 40-sample ``dc_error`` row at every corner, met on the schematics with a worst of 3.02 mV (ff_cold, 0.2 V).
+     - The 40-sample ``dc_error`` row at every corner, in the ``signoff run signoff/amux4.toml`` of ``make test``, with the OTA extracted. The README gives its worst figure.
    * - R4
      - In a configuration of kind models, drawn cells are simulated from their extraction but never checked for DRC or LVS, so a layout fault would trip nothing.
      - Serious
      - Each drawn cell gets a configuration of kind analog with one row on that block alone.
-     - ``signoff/amux_ota.toml`` and ``signoff/amux_switch.toml`` with the layout fault, which come with the layouts. Listed in ``signoff/pending`` until then.
+     - ``signoff run signoff/amux_ota.toml`` and ``signoff run signoff/amux_switch.toml`` in ``make test``, each ending SIGNOFF PASS, and the layout fault of ``signoff/amux_ota.toml``.
    * - R5
      - A pfet_01v8 diode at 10 uA needs 1.36 V at ss_cold, so two stacked PMOS diodes cannot bias a cascode at 1.62 V.
      - Serious
@@ -98,3 +98,66 @@ Cases of the second review
      - Serious
      - Each step has its own 4.5 us window, settling is measured against the DC operating point of the new input, and a step that never settles fails the run.
      - Row ``settling`` (bench ``settling`` and its measurement ``bench/settle.py``, with tests in ``tests/test_settle.py``).
+
+Cases of the review of the first cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With every select low, the supply ramp pulls the common node through the off switches' gate and well capacitance to 2.03 V at ss -40 C and 1.62 V, 0.41 V above the supply. The off nfet switches see more than 2 V from drain to gate.
+     - Serious
+     - A keeper cell (``amux_keeper``) pulls com to vss through a weak nfet while a NOR of the selects is high. Any select turns it off within a gate delay.
+     - Rows ``idle_headroom`` (vdd less the highest com through the ramp, at least 0 mV) and ``first_selection`` (within 2 us) of bench ``idle`` at every corner, and at the crossings in ``doc/crossings.rst``.
+   * - V2
+     - Bench ``margins`` read the pair and tail through device names, which signoff renumbers in an extracted cell.
+     - Serious
+     - Vsd comes from the labelled nets tail, x and d of the drawn OTA, and Vdsat from replica kit devices in the bench at the same terminal voltages.
+     - Rows ``pair_margin`` and ``tail_margin`` on the extracted OTA.
+   * - V3
+     - ready counts time and can't see the bias. With the bench current late, ready rises over an open switch and an unbiased buffer.
+     - Serious
+     - rst_n is released only after the supply and the bench current have been on for the start-up time of the startup bench.
+     - Not built yet: listed in ``signoff/pending`` under ``amux_ctrl``.
+   * - V4
+     - A request lost at reset release gets a ready for channel 0 that the sequencer takes for the requested channel.
+     - Serious
+     - After reset sel holds channel 0, but ready stays low until the first accepted request.
+     - Not built yet: listed in ``signoff/pending`` under ``amux_ctrl``.
+   * - V5
+     - The model reads its parameters from the circuit, so a circuit fault moves model and transistors together and can't fail the agreement row.
+     - Serious
+     - The model also prints its own total error at 2 us, with a row of the project's own, and the model-moving fault aims at that row.
+     - Not built yet: listed in ``signoff/pending`` under ``model`` and ``fault_model``.
+   * - V6
+     - The settling budget used 1.8 V/us of slew where 10 uA into 3.5 pF gives 2.8 V/us.
+     - Minor
+     - Every settling term of the model comes from a block bench at the same corner.
+     - Not built yet: listed in ``signoff/pending`` under ``model``.
+   * - V7
+     - The comment beside the pfet switch said that the feedthrough cancels. Only the overlap feedthrough does, and the nfet's channel charge leaves a pedestal on com.
+     - Minor
+     - The comment now says what cancels, and the pedestal is a printed figure.
+     - ``pedestal_mv`` printed by bench ``bbm``, with the real buffer on com.
+   * - V8
+     - Most chain benches drove the selects straight from an ideal source.
+     - Minor
+     - Every bench drives its selects through the select driver of ``bench/conditions.spice`` (1 kOhm, 2 ns edges), and the 2 pF load is given there once.
+     - Every bench that has a select.
+   * - V9
+     - The nulling resistor's W = 1 um is not a drawn width of res_high_po.
+     - Minor
+     - It is drawn at 1.41 um.
+     - LVS of ``signoff/amux_ota.toml``.
+   * - V10
+     - The thinnest headroom is at crossings that the sign-off corners don't run (the pair at fs 125 C, the tail at sf -40 C).
+     - Minor
+     - Each block's shortest bench runs once at the crossings.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
