@@ -1,0 +1,295 @@
+file delete -force amux_switch.mag amux_switch.gds
+load amux_switch -force
+
+# SIZES (um)
+array set size {
+    M1  {pfet 1 0.15}
+    M2  {nfet 0.5 0.15}
+    M3  {pfet 0.5 0.15}
+    M4  {nfet 0.5 0.15}
+    M5  {nfet 1 2}
+    M6  {pfet 1 0.15}
+    M7  {pfet 1 0.15}
+    M8  {nfet 0.5 0.15}
+    M9  {nfet 0.5 0.15}
+    M10 {pfet 1 0.15}
+    M11 {nfet 0.5 0.15}
+    M12 {pfet 1 0.15}
+    M13 {nfet 0.5 0.15}
+    M14 {pfet 3 0.15}
+    M15 {nfet 3 0.3}
+}
+set capside 4.5
+
+set gap 1.0         ;# between neighbouring guard-ring centre lines
+set pitch 0.5       ;# routing track pitch
+set half 0.13       ;# half the width of every metal1 and metal2 wire
+set well 0.265      ;# nwell beyond an n-tap ring centre line
+
+# PROCS
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# One finger in its own guard ring, with metal1 on the ring's left side. The
+# ring's lower left corner lands on (x, y). The gate pad faces the middle channel.
+proc place {name x y gate} {
+    global size dev
+    lassign $size($name) type w l
+    set top [expr {$gate eq "top"}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 \
+        guard 1 topc $top botc [expr {!$top}] viagl 100
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] x0 y0 x1 y1
+    set width [magic::i2u [expr {$x1 - $x0}]]
+    set height [magic::i2u [expr {$y1 - $y0}]]
+    set dev($name,left) $x
+    set dev($name,right) [expr {$x + $width}]
+    set dev($name,top) [expr {$y + $height}]
+    set dev($name,x) [expr {$x + $width / 2.0}]
+    set dev($name,y) [expr {$y + $height / 2.0}]
+    set dev($name,strip) [expr {$l / 2.0 + 0.145}]
+    # the gate pad lies 0.395 to 0.625 inside the ring centre line
+    set dev($name,gate) [expr {$top ? $y + $height - 0.5 : $y + 0.5}]
+}
+
+proc vline {x y0 y1} {
+    global half
+    rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc hline {y x0 x1} {
+    global half
+    rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# Metal1 runs on north-south, metal2 east-west, so each gets its 0.085 um
+# via enclosure along its own wire.
+proc via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc terminal {name side} {
+    global dev
+    switch $side {
+        left  { return [expr {$dev($name,x) - $dev($name,strip)}] }
+        right { return [expr {$dev($name,x) + $dev($name,strip)}] }
+        gate  { return $dev($name,x) }
+        ring  { return $dev($name,left) }
+    }
+}
+
+# Vertical metal1 from a device terminal to a track, with its via
+proc drop {name side track} {
+    global dev
+    set x [terminal $name $side]
+    set y [expr {$side eq "gate" ? $dev($name,gate) : $dev($name,y)}]
+    vline $x $y $track
+    via $x $track
+}
+
+proc between {left right} {
+    global dev
+    return [expr {($dev($left,right) + $dev($right,left)) / 2.0}]
+}
+
+# Vertical metal1 in the gap between two columns, joined to each listed track
+proc riser {x args} {
+    set tracks [lsort -real $args]
+    vline $x [lindex $tracks 0] [lindex $tracks end]
+    foreach y $tracks {
+        via $x $y
+    }
+}
+
+proc highest {args} {
+    global dev
+    return [tcl::mathfunc::max {*}[lmap name $args {set dev($name,top)}]]
+}
+
+proc pin {name index x y use class} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c metal2
+    port $name make $index
+    port $name class $class
+    port $name use $use
+}
+
+# NMOS ROW
+# Columns from left to right: starved source, delay, select inverter, ready
+# gate (two columns), gate drivers, then the transmission gate beside them.
+set columns {M3 M4 M1 M2 M6 M9 M7 M8 M10 M11 M12 M13}
+set bottom(vss) 0.0
+set bottom(tail) $pitch
+set bottom(signal) [expr {2 * $pitch}]
+set rowN [expr {3 * $pitch}]
+
+place M5 0.0 $rowN top
+set x [expr {$dev(M5,right) + $gap}]
+foreach {upper lower} $columns {
+    set column($upper) $x
+    place $lower $x $rowN top
+    set x [expr {$dev($lower,right) + $gap}]
+}
+set column(M14) $x
+
+# PMOS ROW
+set middle(low) [expr {[highest M5 M2 M4 M8 M9 M11 M13] + $pitch}]
+set middle(high) [expr {$middle(low) + $pitch}]
+set rowP [expr {$middle(high) + $pitch}]
+
+foreach {upper lower} $columns {
+    place $upper $column($upper) $rowP bottom
+}
+place M14 $column(M14) $rowP bottom
+place M15 [expr {$dev(M14,right) + $gap}] $rowP bottom
+
+rect nwell [expr {$dev(M3,left) - $well}] [expr {$rowP - $well}] \
+    [expr {$dev(M14,right) + $well}] [expr {$dev(M1,top) + $well}]
+
+set top(signal) [expr {[highest M1 M3 M6 M7 M10 M12] + $pitch}]
+set top(stack) [expr {$top(signal) + $pitch}]
+set top(vdd) [expr {$top(stack) + $pitch}]
+set signal(in) [expr {[highest M14 M15] + $pitch}]
+set signal(com) [expr {$signal(in) + $pitch}]
+
+# DELAY CAPACITOR
+# The capacitor sits over M5, where the pfet row has a gap. Its top plate (ramp)
+# comes down on metal4 to a via stack on the middle channel, placed 4 um below
+# the centre to clear the 1.34 um between capm and other metal3 (capm.11). The
+# bottom plate reaches vss through a metal3 tab down the left side.
+set capx [expr {$dev(M5,left) + 3.18}]
+set capy [expr {$middle(low) + 4.0}]
+box values [um [expr {$capx - 3.18}]] [um [expr {$capy - 2.45}]] \
+    [um [expr {$capx - 3.18}]] [um [expr {$capy - 2.45}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $capside l $capside
+
+set rampx [expr {$dev(M5,right) - 0.43}]
+rect metal4 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.25}] [expr {$rampx + 0.3}] [expr {$capy - 1.9}]
+rect metal3 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.3}] [expr {$rampx + 0.3}] [expr {$middle(low) + 0.3}]
+box values [um [expr {$rampx - 0.2}]] [um [expr {$middle(low) - 0.2}]] \
+    [um [expr {$rampx + 0.2}]] [um [expr {$middle(low) + 0.2}]]
+sky130::via3_draw
+sky130::via2_draw
+
+set vssx [expr {$dev(M5,left) + 0.5}]
+rect metal3 [expr {$vssx - 0.3}] [expr {$bottom(vss) - 0.3}] [expr {$vssx + 0.3}] [expr {$capy - 2.3}]
+box values [um [expr {$vssx - 0.2}]] [um [expr {$bottom(vss) - 0.2}]] \
+    [um [expr {$vssx + 0.2}]] [um [expr {$bottom(vss) + 0.2}]]
+sky130::via2_draw
+
+# SUPPLIES AND TIES
+foreach name {M1 M3 M6 M10 M12} {
+    drop $name left $top(vdd)
+}
+foreach name {M1 M3 M6 M7 M10 M12} {
+    drop $name ring $top(vdd)
+}
+via [terminal M14 ring] $top(vdd)
+hline $top(vdd) [terminal M3 left] [terminal M14 ring]
+
+foreach name {M2 M5 M8 M9 M11 M13} {
+    drop $name left $bottom(vss)
+}
+foreach name {M2 M4 M5 M8 M9 M11 M13 M15} {
+    drop $name ring $bottom(vss)
+}
+hline $bottom(vss) [terminal M5 ring] [terminal M15 ring]
+
+# SELECT INVERTER
+drop M1 gate $middle(high)
+drop M2 gate $middle(high)
+drop M1 right $top(signal)
+drop M2 right $bottom(signal)
+set riser(selb) [between M1 M6]
+riser $riser(selb) $top(signal) $middle(high) $bottom(signal)
+hline $top(signal) [terminal M1 right] $riser(selb)
+hline $bottom(signal) [terminal M2 right] $riser(selb)
+
+# STARVED DELAY
+drop M5 gate $middle(high)
+drop M5 right $bottom(tail)
+drop M4 left $bottom(tail)
+hline $bottom(tail) [terminal M5 right] [terminal M4 left]
+drop M3 gate $middle(high)
+drop M4 gate $middle(high)
+hline $middle(high) [terminal M3 gate] [terminal M1 gate]
+drop M3 right $top(signal)
+drop M4 right $bottom(signal)
+set riser(ramp) [between M3 M1]
+riser $riser(ramp) $top(signal) $middle(low) $bottom(signal)
+hline $top(signal) [terminal M3 right] $riser(ramp)
+hline $bottom(signal) [terminal M4 right] $riser(ramp)
+hline $middle(low) $rampx [terminal M7 gate]
+
+# READY GATE
+drop M6 gate $middle(high)
+drop M9 gate $middle(high)
+hline $middle(high) $riser(selb) [terminal M6 gate]
+drop M6 right $top(stack)
+drop M7 left $top(stack)
+hline $top(stack) [terminal M6 right] [terminal M7 left]
+drop M7 gate $middle(low)
+drop M8 gate $middle(low)
+drop M7 right $top(signal)
+drop M8 right $bottom(signal)
+drop M9 right $bottom(signal)
+set riser(ready) [between M7 M10]
+riser $riser(ready) $top(signal) $middle(high) $bottom(signal)
+hline $top(signal) [terminal M7 right] $riser(ready)
+hline $bottom(signal) [terminal M9 right] $riser(ready)
+
+# GATE DRIVERS
+drop M10 gate $middle(high)
+drop M11 gate $middle(high)
+hline $middle(high) $riser(ready) [terminal M10 gate]
+drop M10 right $top(signal)
+drop M11 right $bottom(signal)
+set riser(gate_p) [between M10 M12]
+riser $riser(gate_p) $top(signal) $middle(low) $bottom(signal)
+hline $top(signal) [terminal M10 right] $riser(gate_p)
+hline $bottom(signal) [terminal M11 right] $riser(gate_p)
+drop M12 gate $middle(low)
+drop M13 gate $middle(low)
+drop M12 right $top(signal)
+drop M13 right $bottom(signal)
+set riser(gate_n) [between M12 M14]
+riser $riser(gate_n) $top(signal) $middle(high) $bottom(signal)
+hline $top(signal) [terminal M12 right] $riser(gate_n)
+hline $bottom(signal) [terminal M13 right] $riser(gate_n)
+
+# TRANSMISSION GATE
+# Gates come in from the middle channel below, in and com leave above, so the
+# signal wires never run beside a gate line.
+drop M14 gate $middle(low)
+hline $middle(low) $riser(gate_p) [terminal M14 gate]
+drop M15 gate $middle(high)
+hline $middle(high) $riser(gate_n) [terminal M15 gate]
+drop M14 left $signal(in)
+drop M15 left $signal(in)
+hline $signal(in) [terminal M14 left] [terminal M15 left]
+drop M14 right $signal(com)
+drop M15 right $signal(com)
+hline $signal(com) [terminal M14 right] [terminal M15 right]
+
+# PORTS
+pin in 1 [terminal M15 left] $signal(in) signal input
+pin com 2 [terminal M15 right] $signal(com) signal inout
+pin sel 3 [terminal M1 gate] $middle(high) signal input
+pin vbn 4 [terminal M5 gate] $middle(high) signal input
+pin vdd 5 [terminal M14 ring] $top(vdd) power inout
+pin vss 6 [terminal M15 ring] $bottom(vss) ground inout
+
+# SAVE
+cellname delete (UNNAMED)
+writeall force
+gds write amux_switch.gds
+quit -noprompt
