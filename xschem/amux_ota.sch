@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 180 -250 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l11 lab=d}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l12 lab=tail}
 
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=2 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=2 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -220 -100 0 0 {name=l14 lab=d}
 C {devices/lab_pin.sym} -180 -70 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -180 -100 0 0 {name=l16 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3 L=2 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M3 L=2 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l18 lab=d}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=2 W=300 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=2 W=300 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l23 lab=cas}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l24 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M8 L=1 W=150 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M8 L=1 W=150 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l28 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=720 nf=72 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 L=2 W=720 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
