@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = amux_esd amux_switch amux_keeper amux_ota amux_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
@@ -9,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS = xschem ngspice magic signoff patch
 
-.PHONY: all setup netlists layout function sizing crossings test pytest signoff clean
+.PHONY: all setup netlists layout plots function sizing crossings test pytest signoff clean
 
 all: netlists layout
 
@@ -41,6 +42,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 		&& test -s $*.gds && test -s $*.mag \
 		&& echo "LAYOUT OK $*" || { tail -20 $*.log; echo "LAYOUT FAIL $*"; exit 1; }
+
+# PNG of each drawn cell for the docs, through KLayout's Python module
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
 
 # MAIN JOB
 function: setup netlists

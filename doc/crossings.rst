@@ -62,180 +62,180 @@ Figures
      - 0.004801
      - 70.05
      - 1040
-     - 764.1
-     - 84.97
-     - 423
-     - 813.5
-     - 497.7
-     - 110.1
+     - 758.1
+     - 83.44
+     - 425.3
+     - 813.7
+     - 497.8
+     - 110.2
      - 74.61
      - 1.045
    * - ss_cold_hv (ss, -40 C, 1.98 V, res and cap high)
      - 0.05304
      - 82.04
-     - 1400
-     - 773
-     - 84.98
-     - 423.3
-     - 813.7
-     - 857.4
-     - 469.3
+     - 1399
+     - 767.1
+     - 83.43
+     - 425.4
+     - 813.9
+     - 857.5
+     - 469.4
      - 78.3
      - 1.045
    * - ff_hot_lv (ff, 125 C, 1.62 V, res and cap low)
      - 10.56
      - 30.55
      - 1108
-     - 482.3
-     - 62.12
-     - 114.3
-     - 498.9
-     - 931.8
-     - 548.4
+     - 488.7
+     - 60.72
+     - 115
+     - 499
+     - 931.9
+     - 548.5
      - 87.64
      - 0.8929
    * - sf_cold_lv (sf, -40 C, 1.62 V)
      - 0.004965
      - 52.35
      - 1041
-     - 657.9
-     - 79.54
-     - 492.7
-     - 882
-     - 469.8
-     - 83.4
+     - 649.6
+     - 77.95
+     - 494.8
+     - 882.2
+     - 469.9
+     - 83.49
      - 71.83
      - 0.9726
    * - sf_cold_hv (sf, -40 C, 1.98 V)
      - 0.05835
      - 62.34
-     - 1401
-     - 665.4
-     - 79.54
-     - 493
-     - 882.3
-     - 829.5
-     - 442.4
+     - 1400
+     - 657.2
+     - 77.93
+     - 494.9
+     - 882.5
+     - 829.6
+     - 442.5
      - 77.26
      - 0.9726
    * - sf_hot_lv (sf, 125 C, 1.62 V)
      - 13.14
      - 39.1
      - 1096
-     - 519.9
-     - 67.95
-     - 214.3
-     - 603.1
-     - 842.7
-     - 455.1
+     - 577
+     - 66.63
+     - 215.2
+     - 603.3
+     - 842.8
+     - 455.2
      - 99.89
      - 0.918
    * - sf_hot_hv (sf, 125 C, 1.98 V)
      - 13.14
      - 49.26
      - 1455
-     - 530.7
-     - 67.93
-     - 214.5
-     - 603.1
-     - 1202
-     - 814.8
+     - 582.4
+     - 66.61
+     - 215.2
+     - 603.3
+     - 1203
+     - 814.9
      - 103
      - 0.918
    * - fs_cold_lv (fs, -40 C, 1.62 V)
      - 0.005161
      - 52.65
      - 1052
-     - 640.6
-     - 79.22
-     - 325.1
-     - 713.3
-     - 584.1
-     - 198.7
+     - 632.3
+     - 77.61
+     - 327.4
+     - 713.4
+     - 584.3
+     - 198.8
      - 78.45
      - 1.028
    * - fs_cold_hv (fs, -40 C, 1.98 V)
      - 0.05855
      - 64.81
-     - 1412
-     - 651.8
-     - 79.21
-     - 325.4
-     - 713.4
-     - 943.9
-     - 558.2
+     - 1411
+     - 643.6
+     - 77.59
+     - 327.5
+     - 713.6
+     - 944
+     - 558.3
      - 81.86
      - 1.028
    * - fs_hot_lv (fs, 125 C, 1.62 V)
      - 5.019
      - 37.75
      - 1103
-     - 443
-     - 67.81
-     - 48.89
-     - 435.4
-     - 955.4
-     - 570.2
+     - 470.5
+     - 66.49
+     - 49.83
+     - 435.6
+     - 955.6
+     - 570.3
      - 104
      - 0.9729
    * - fs_hot_hv (fs, 125 C, 1.98 V)
      - 5.015
      - 49.61
      - 1462
-     - 415.9
-     - 67.79
-     - 49.08
-     - 435.4
+     - 479.3
+     - 66.47
+     - 49.81
+     - 435.6
      - 1315
-     - 929.9
+     - 930
      - 106.9
      - 0.9729
    * - ss_cold_passives_low (ss, -40 C, 1.62 V, res and cap low)
      - 0.004801
      - 51.6
      - 1039
-     - 566.4
-     - 72.31
-     - 423
-     - 813.5
-     - 497.7
-     - 110.1
+     - 546.9
+     - 70.74
+     - 425.3
+     - 813.7
+     - 497.8
+     - 110.2
      - 75.76
      - 0.9658
    * - ss_hot_passives_low (ss, 125 C, 1.62 V, res and cap low)
      - 6.077
      - 35.24
      - 1090
-     - 510.3
-     - 60.72
-     - 146
-     - 536
-     - 869.3
-     - 480.7
+     - 584.6
+     - 59.46
+     - 147.2
+     - 536.3
+     - 869.4
+     - 480.8
      - 71.25
      - 0.9072
    * - ff_cold_passives_high (ff, -40 C, 1.98 V, res and cap high)
      - 0.06487
      - 67.4
      - 1415
-     - 740.9
-     - 85.99
-     - 391.4
-     - 777.1
-     - 919.7
-     - 536.2
+     - 734.9
+     - 84.34
+     - 393.2
+     - 777.2
+     - 919.9
+     - 536.4
      - 79.83
      - 1.035
    * - ff_hot_passives_high (ff, 125 C, 1.98 V, res and cap high)
      - 10.56
      - 53.8
      - 1468
-     - 594.1
-     - 74.63
-     - 114.6
-     - 498.9
+     - 593.4
+     - 73.24
+     - 115
+     - 499
      - 1292
-     - 908.1
+     - 908.2
      - 104.9
      - 0.9849
 

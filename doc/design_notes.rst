@@ -42,6 +42,15 @@ Switch and pin protection
 - The pfet clamp cannot be sized by its 12 nA leakage line, which would take tens of thousands of um. It has the footprint of the nfet clamp and leaks 0.14 nA at ff_hot.
 - The shortest dead time is at ff_hot (40.7 ns), not at ff_cold (50.9 ns) as the plan expected. At fast and hot with 1.62 V it is 31.3 ns, still above the 20 ns row.
 
+Layout
+------
+
+- The second stage first had 30 um fingers, which failed LU.2 (n-diffusion more than 15 um from a p-tap). It is drawn as 30 fingers of 24 um, and the schematic's nf follows the drawn fingers of every device, with the total W unchanged.
+- The mirror is drawn as 8 fingers of 15 um a device, interdigitated ABBAABBA with a dummy finger at each end, so that the units form a one-dimensional common centroid.
+- Magic extracts the metal4 over metal3 overlap across each MIM unit, about 180 fF between nz and out, although the top plate shields it in silicon. The extracted GBW is about 5% under the schematic's, so the extraction is slightly pessimistic there (``signoff sim signoff/amux4.toml loop --corner tt``, 3.17 MHz extracted against 3.36 MHz with ``--schematic``).
+- A one-letter slip in the pair's unit order leaves M1 with 760 um and M2 with 840 um. LVS catches it, and it is the planted layout fault of ``signoff/amux_ota.toml``.
+- The out track on metal2 crosses the gate fingers of M6, and the x and d tracks cross the pair's gates, because every device has its gate contacts on one side.
+
 Benches and tools
 -----------------
 
