@@ -48,7 +48,7 @@ plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
 
 # MAIN JOB
-function: setup netlists
+function: setup netlists layout
 	signoff sim signoff/amux4.toml function --corner tt
 
 sizing: setup

@@ -69,3 +69,4 @@ Run time
 --------
 
 - The first whole ``signoff run signoff/amux4.toml`` on 8 cores took 42 s for the specification rows (600 mismatch operating points of the DC error included) and 2 s for the planted fault, as signoff printed them.
+- With amux_ota and amux_switch drawn and extracted, ``bash .ci/run`` on a clean clone with an empty HOME took 1 min 43 s on 8 cores (2026-12-25). signoff printed 78 s for the specification rows of ``signoff/amux4.toml`` and 2 s for its fault, and under 25 s for each drawn cell's configuration, with DRC, LVS, extraction and the layout fault.
