@@ -115,6 +115,18 @@ proc highest {args} {
     return [tcl::mathfunc::max {*}[lmap name $args {set dev($name,top)}]]
 }
 
+# A stage output: the pfet and nfet drains joined by a metal1 riser in the gap
+# between two columns, which also reaches the middle channel at one level.
+proc output {net pfet nfet left right level} {
+    global top bottom middle riser
+    drop $pfet right $top(signal)
+    drop $nfet right $bottom(signal)
+    set riser($net) [between $left $right]
+    riser $riser($net) $top(signal) $middle($level) $bottom(signal)
+    hline $top(signal) [terminal $pfet right] $riser($net)
+    hline $bottom(signal) [terminal $nfet right] $riser($net)
+}
+
 proc pin {name index x y use class} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c metal2
@@ -207,12 +219,7 @@ hline $bottom(vss) [terminal M5 ring] [terminal M15 ring]
 # SELECT INVERTER
 drop M1 gate $middle(high)
 drop M2 gate $middle(high)
-drop M1 right $top(signal)
-drop M2 right $bottom(signal)
-set riser(selb) [between M1 M6]
-riser $riser(selb) $top(signal) $middle(high) $bottom(signal)
-hline $top(signal) [terminal M1 right] $riser(selb)
-hline $bottom(signal) [terminal M2 right] $riser(selb)
+output selb M1 M2 M1 M6 high
 
 # STARVED DELAY
 drop M5 gate $middle(high)
@@ -222,12 +229,7 @@ hline $bottom(tail) [terminal M5 right] [terminal M4 left]
 drop M3 gate $middle(high)
 drop M4 gate $middle(high)
 hline $middle(high) [terminal M3 gate] [terminal M1 gate]
-drop M3 right $top(signal)
-drop M4 right $bottom(signal)
-set riser(ramp) [between M3 M1]
-riser $riser(ramp) $top(signal) $middle(low) $bottom(signal)
-hline $top(signal) [terminal M3 right] $riser(ramp)
-hline $bottom(signal) [terminal M4 right] $riser(ramp)
+output ramp M3 M4 M3 M1 low
 hline $middle(low) $rampx [terminal M7 gate]
 
 # READY GATE
@@ -239,32 +241,17 @@ drop M7 left $top(stack)
 hline $top(stack) [terminal M6 right] [terminal M7 left]
 drop M7 gate $middle(low)
 drop M8 gate $middle(low)
-drop M7 right $top(signal)
 drop M8 right $bottom(signal)
-drop M9 right $bottom(signal)
-set riser(ready) [between M7 M10]
-riser $riser(ready) $top(signal) $middle(high) $bottom(signal)
-hline $top(signal) [terminal M7 right] $riser(ready)
-hline $bottom(signal) [terminal M9 right] $riser(ready)
+output ready M7 M9 M7 M10 high
 
 # GATE DRIVERS
 drop M10 gate $middle(high)
 drop M11 gate $middle(high)
 hline $middle(high) $riser(ready) [terminal M10 gate]
-drop M10 right $top(signal)
-drop M11 right $bottom(signal)
-set riser(gate_p) [between M10 M12]
-riser $riser(gate_p) $top(signal) $middle(low) $bottom(signal)
-hline $top(signal) [terminal M10 right] $riser(gate_p)
-hline $bottom(signal) [terminal M11 right] $riser(gate_p)
+output gate_p M10 M11 M10 M12 low
 drop M12 gate $middle(low)
 drop M13 gate $middle(low)
-drop M12 right $top(signal)
-drop M13 right $bottom(signal)
-set riser(gate_n) [between M12 M14]
-riser $riser(gate_n) $top(signal) $middle(high) $bottom(signal)
-hline $top(signal) [terminal M12 right] $riser(gate_n)
-hline $bottom(signal) [terminal M13 right] $riser(gate_n)
+output gate_n M12 M13 M12 M14 high
 
 # TRANSMISSION GATE
 # Gates come in from the middle channel below, in and com leave above, so the
