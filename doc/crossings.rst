@@ -19,7 +19,7 @@ Limits
      - amux_switch: break-before-make dead time
      - at least 20 ns
    * - idle_headroom
-     - amux_keeper: room from the common node up to vdd through the supply ramp with every select low
+     - amux_keeper: room from the highest common node through the supply ramp, with every select low, up to the settled vdd
      - at least 0 mV
    * - first_selection
      - amux_keeper: settling of the first selection after idle
