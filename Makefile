@@ -8,11 +8,11 @@ DRAWN = amux_ota amux_switch
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS = xschem ngspice magic signoff patch
+TOOLS = xschem ngspice magic iverilog signoff patch
 
-.PHONY: all setup netlists layout plots function sizing crossings test pytest signoff clean
+.PHONY: all setup netlists layout cosim plots function sizing crossings test pytest signoff clean
 
-all: netlists layout
+all: netlists layout cosim
 
 # SET-UP
 setup: build/setup.stamp
@@ -43,12 +43,21 @@ build/layout/%.gds: layout/%.tcl
 		&& test -s $*.gds && test -s $*.mag \
 		&& echo "LAYOUT OK $*" || { tail -20 $*.log; echo "LAYOUT FAIL $*"; exit 1; }
 
+# CONTROLLER FOR D_COSIM
+# Icarus leaves the outputs stuck without a timescale, so the command file gives one.
+cosim: build/cosim/amux_ctrl.vvp
+
+build/cosim/amux_ctrl.vvp: rtl/amux_ctrl.sv
+	@mkdir -p build/cosim
+	printf '+timescale+1ns/1ps\n%s\n' $^ > build/cosim/amux_ctrl.cmd
+	iverilog -g2012 -s amux_ctrl -c build/cosim/amux_ctrl.cmd -o $@
+
 # PNG of each drawn cell for the docs, through KLayout's Python module
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
 
 # MAIN JOB
-function: setup netlists layout
+function: setup netlists layout cosim
 	signoff sim signoff/amux4.toml function --corner tt
 
 sizing: setup
@@ -61,12 +70,12 @@ crossings: setup netlists
 	$(PYTHON) crossings/report.py > build/crossings.rst && mv build/crossings.rst doc/crossings.rst
 
 # TESTS
-test: setup netlists layout pytest signoff
+test: setup netlists layout cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

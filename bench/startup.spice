@@ -22,6 +22,13 @@ meas tran out_end find v(out) at=200u
 meas tran inp_end find v(inp) at=200u
 let error_mv = 1000 * abs(out_end - inp_end)
 echo "error_mv = $&error_mv"
+
+* START-UP TIME
+* From the bench current's edge until the output last enters 1 mV of its final value.
+let distance = abs(v(out) - out_end)
+meas tran settled when distance = 1m fall=last
+let startup_us = (settled - 120u) * 1e6
+echo "startup_us = $&startup_us"
 .endc
 
 .end
