@@ -34,6 +34,7 @@ let gain_db = gain_dc
 echo "pm_deg = $&pm_deg"
 echo "gbw_mhz = $&gbw_mhz"
 echo "gain_db = $&gain_db"
+wrdata loop.txt loop_db loop_phase
 .endc
 
 .end

@@ -1,4 +1,4 @@
-amux_switch on-resistance at 0.6 V in
+amux_switch on-resistance at 0.6 V in, and against the input voltage
 
 .include bench/conditions.spice
 
@@ -14,6 +14,14 @@ xdut in com sel vbn vdd 0 amux_switch
 iin 0 in 10u
 vcom com 0 0.6
 
+* INPUT RANGE
+* A second switch holds 10 mV across itself while its input is swept, so its
+* current stays small where the gate opens up above the signal range.
+xrange rangein rangecom sel vbn vdd 0 amux_switch
+vrangein rangein 0 0.6
+erangecom rangecom_drive 0 rangein 0 1
+vacross rangecom_drive rangecom 10m
+
 * SELECT
 vsel drive 0 {vdd}
 xseldrive drive sel select_driver
@@ -22,6 +30,13 @@ xseldrive drive sel select_driver
 op
 let ron_ohm = (v(in) - v(com)) / 10u
 echo "ron_ohm = $&ron_ohm"
+
+dc vrangein 0 1.2 0.01
+let ron_sweep = -10m / i(vacross)
+wrdata ron_sweep.txt ron_sweep
+meas dc ron_0v9 find ron_sweep at=0.9
+let ron_0v9_kohm = ron_0v9 / 1000
+echo "ron_0v9_kohm = $&ron_0v9_kohm"
 .endc
 
 .end
