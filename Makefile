@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS = xschem ngspice magic iverilog signoff patch
 
-.PHONY: all setup netlists layout cosim plots function sizing crossings test pytest signoff clean
+.PHONY: all setup netlists layout cosim plots function sizing crossings logic test pytest signoff clean
 
 all: netlists layout cosim
 
@@ -68,6 +68,16 @@ sizing: setup
 crossings: setup netlists
 	signoff run crossings/crossings.toml
 	$(PYTHON) crossings/report.py > build/crossings.rst && mv build/crossings.rst doc/crossings.rst
+
+# CHANNEL CONTROLLER
+# Both Icarus benches of amux_ctrl, outside signoff.
+logic:
+	@mkdir -p build/logic
+	@SIGNOFF_DIR=build/logic $(PYTHON) bench/logic.py > build/logic/figures.txt \
+		&& cat build/logic/figures.txt \
+		&& grep -qx 'failures = 0' build/logic/figures.txt \
+		&& grep -qx 'unknown_outputs = 0' build/logic/figures.txt \
+		&& echo "LOGIC OK" || { echo "LOGIC FAIL"; exit 1; }
 
 # TESTS
 test: setup netlists layout cosim pytest signoff
