@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Settling time of the buffer after each channel switch, from the settling deck's files."""
 
 import math
 import os

@@ -86,13 +86,13 @@ Cases of the second review
    * - S2
      - Ready is not tied to the 2 us settling time. At a faster sequencer clock, ready rises before the buffer has settled, and no row sees it.
      - Serious
-     - The controller is not built yet. Its rule: a stated maximum clock frequency, a settle count of at least 2 us at that frequency, the flow constrained to it, and the function bench checking the error when ready rises.
-     - Listed in ``signoff/pending`` under ``amux_ctrl``.
+     - ``amux_ctrl`` is specified for at most 50 MHz, and its settle count is 100 cycles, 2 us at that clock. The flow is constrained to 50 MHz, and the function bench reads the error at the instant that ready rises.
+     - Row ``ready_error`` (1 mV) of bench ``function`` at every corner, the count checks of bench ``logic`` at 50 MHz and 20 MHz, and the slack rows of bench ``flow``.
    * - S3
      - A request during settling has no defined result, and ready may stay high from the previous conversion.
      - Serious
-     - The controller is not built yet. Its rule: ready falls before the select changes, and a request during settling restarts the full count. Each case gets a test in the logic bench.
-     - Listed in ``signoff/pending`` under ``amux_ctrl``.
+     - ready falls at the edge that accepts a request, which is the edge at which sel changes, and every request restarts the full count on its channel.
+     - Row ``logic_bench``: the self-checking bench sends requests back to back, during settling, for the channel already selected and at the edge where ready rises. The planted fault ``ctrl_count_kept_on_request`` is caught there.
    * - S4
      - One 3 us transient for both steps leaves 1.5 us for each, so a buffer that needs 2.3 us still passes, and the figure is taken against the last transient value.
      - Serious
@@ -124,13 +124,13 @@ Cases of the review of the first cut
    * - V3
      - ready counts time and can't see the bias. With the bench current late, ready rises over an open switch and an unbiased buffer.
      - Serious
-     - rst_n is released only after the supply and the bench current have been on for the start-up time of the startup bench.
-     - Not built yet: listed in ``signoff/pending`` under ``amux_ctrl``.
+     - rst_n is released only after the supply and the bench current have been on for 5 us, which covers the start-up time of the startup bench. The datasheet states the rule.
+     - Row ``startup_time`` (bench ``startup`` prints the time from the bench current's edge until the buffer is within 1 mV, at most 5 us), and bench ``function``, which applies the bench current 0.5 us after the supply and releases rst_n 5 us later.
    * - V4
      - A request lost at reset release gets a ready for channel 0 that the sequencer takes for the requested channel.
      - Serious
-     - After reset sel holds channel 0, but ready stays low until the first accepted request.
-     - Not built yet: listed in ``signoff/pending`` under ``amux_ctrl``.
+     - After reset sel holds channel 0, but ready stays low until the first accepted request, and ready rises only for the channel of the last accepted request.
+     - Row ``logic_bench``: a request at each of the first three edges after rst_n rises, at 50 MHz and 20 MHz. The first two are lost in the reset synchroniser and give no ready.
    * - V5
      - The model reads its parameters from the circuit, so a circuit fault moves model and transistors together and can't fail the agreement row.
      - Serious
