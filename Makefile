@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS = xschem ngspice magic iverilog signoff patch
 
-.PHONY: all setup netlists layout cosim plots function sizing crossings logic test pytest signoff clean
+.PHONY: all setup netlists layout cosim plots function sizing crossings logic flow test pytest signoff clean
 
 all: netlists layout cosim
 
@@ -78,6 +78,10 @@ logic:
 		&& grep -qx 'failures = 0' build/logic/figures.txt \
 		&& grep -qx 'unknown_outputs = 0' build/logic/figures.txt \
 		&& echo "LOGIC OK" || { echo "LOGIC FAIL"; exit 1; }
+
+# CONTROLLER FLOW
+flow:
+	@$(PYTHON) flow/run.py && echo "FLOW OK" || { status=$$?; echo "FLOW FAIL (exit $$status)"; exit $$status; }
 
 # TESTS
 test: setup netlists layout cosim pytest signoff
