@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS = xschem ngspice magic iverilog signoff patch
 
-.PHONY: all setup netlists layout cosim plots function sizing crossings logic flow test pytest signoff clean
+.PHONY: all setup netlists layout cosim plots datasheet function sizing crossings logic flow test pytest signoff clean
 
 all: netlists layout cosim
 
@@ -55,6 +55,11 @@ build/cosim/amux_ctrl.vvp: rtl/amux_ctrl.sv
 # PNG of each drawn cell for the docs, through KLayout's Python module
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
+
+# Datasheet table and plots from the last signoff run in build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..."' >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --label "$(RUN)"
 
 # MAIN JOB
 function: setup netlists layout cosim

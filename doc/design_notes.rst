@@ -51,6 +51,13 @@ Layout
 - A one-letter slip in the pair's unit order leaves M1 with 760 um and M2 with 840 um. LVS catches it, and it is the planted layout fault of ``signoff/amux_ota.toml``.
 - The out track on metal2 crosses the gate fingers of M6, and the x and d tracks cross the pair's gates, because every device has its gate contacts on one side.
 
+Controller
+----------
+
+- With the ORFS default, synthesis took the "20" of the SDC's period as picoseconds and gave ABC a 20 ps target. ``flow/config.mk`` sets ``ABC_CLOCK_PERIOD_IN_PS`` to 20000.
+- With a hold repair margin of 0.1 ns, the removal check from the synchronised reset to the registers' reset pins came out at 0.05 ns at the fast corner once the routed block was extracted and derated, because the flow's own view is about 50 ps optimistic there. The margin is now 0.25 ns, and the routed block keeps 0.24 ns (``make flow``).
+- In the first function bench the first request came 1.95 us after reset had selected channel 0, so the error "2 us after" that selection was taken during the next switch and read 2.9 mV at tt. The first request now comes 2.45 us after the selection, and the same error reads 0.06 mV (``signoff sim signoff/amux4.toml function --corner tt``).
+
 Benches and tools
 -----------------
 
