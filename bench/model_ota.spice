@@ -1,0 +1,62 @@
+amux4 model: buffer offset, transconductances and slew rate
+
+.include bench/conditions.spice
+
+xbias ibias vbp vbpc vbn vdd 0 amux_bias
+xota inp out out vbp vbpc vdd 0 amux_ota
+
+* SUPPLY AND BENCH CURRENT
+vdd vdd 0 {vdd}
+iib vdd ibias 10u
+
+* INPUT AND LOAD
+* A 0.2 V to 0.6 V step at 100 ns and back at 1600 ns, with 2 ns edges.
+vsrc src 0 dc 0.2 pwl(0 0.2 100n 0.2 102n 0.6 1600n 0.6 1602n 0.2)
+rsrc src inp 1k
+xload out 0 sampling_load
+
+* REPLICAS
+* The drawn OTA is read through its labelled nets only. Replicas of one pair side
+* and of the mirror diode, drawn at the OTA's own sizes, sit at copies of its node
+* voltages and give the transconductances.
+etail tail_copy 0 xota.tail 0 1
+ex x_copy 0 xota.x 0 1
+ed d_copy 0 xota.d 0 1
+einp inp_copy 0 inp 0 1
+xpair x_copy inp_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8 @PAIR@
+xmirror d_copy d_copy 0 0 sky130_fd_pr__nfet_01v8 @MIRROR@
+
+.control
+* OPERATING POINTS
+foreach vin @INPUTS@
+  alter vsrc dc = $vin
+  op
+  let offset_mv = 1000 * (v(out) - v(inp))
+  let gm_pair_us = 1e6 * @m.xpair.msky130_fd_pr__pfet_01v8[gm]
+  let gm_mirror_us = 1e6 * @m.xmirror.msky130_fd_pr__nfet_01v8[gm]
+  let id_pair_ua = 1e6 * abs(@m.xpair.msky130_fd_pr__pfet_01v8[id])
+  let id_mirror_ua = 1e6 * abs(@m.xmirror.msky130_fd_pr__nfet_01v8[id])
+  echo "ota vin=$vin offset_mv=$&offset_mv gm_pair_us=$&gm_pair_us gm_mirror_us=$&gm_mirror_us id_pair_ua=$&id_pair_ua id_mirror_ua=$&id_mirror_ua"
+  destroy all
+end
+
+* SLEW
+* Mean dV/dt between 20% and 80% of each step.
+alter vsrc dc = 0.2
+save out
+tran 0.5n 3100n 0 1n
+meas tran low find v(out) at=99n
+meas tran high find v(out) at=1599n
+let step = high - low
+let level20 = low + 0.2 * step
+let level80 = low + 0.8 * step
+meas tran rise20 when v(out) = level20 rise=1
+meas tran rise80 when v(out) = level80 rise=1
+meas tran fall80 when v(out) = level80 fall=1 from=1600n
+meas tran fall20 when v(out) = level20 fall=1 from=1600n
+let slew_rise_v_per_us = 0.6 * step / (rise80 - rise20) / 1e6
+let slew_fall_v_per_us = 0.6 * step / (fall20 - fall80) / 1e6
+echo "slew slew_rise_v_per_us=$&slew_rise_v_per_us slew_fall_v_per_us=$&slew_fall_v_per_us"
+.endc
+
+.end
