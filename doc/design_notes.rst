@@ -58,6 +58,15 @@ Controller
 - With a hold repair margin of 0.1 ns, the removal check from the synchronised reset to the registers' reset pins came out at 0.05 ns at the fast corner once the routed block was extracted and derated, because the flow's own view is about 50 ps optimistic there. The margin is now 0.25 ns, and the routed block keeps 0.24 ns (``make flow``).
 - In the first function bench the first request came 1.95 us after reset had selected channel 0, so the error "2 us after" that selection was taken during the next switch and read 2.9 mV at tt. The first request now comes 2.45 us after the selection, and the same error reads 0.06 mV (``signoff sim signoff/amux4.toml function --corner tt``).
 
+Error-budget model
+------------------
+
+The model's settling time is held against the transistor-level settling bench within 10% at every corner (row model_agreement). Two attempts are recorded; each figure is from ``signoff sim signoff/amux4.toml model --corner CORNER``, one corner at a time, with amux_ota and amux_switch from their extracted layout and the other cells from their schematics.
+
+- Attempt 1: the buffer as a slewing integrator followed by one real pole, placed so that the loop crosses unity at the simulated GBW with the simulated phase margin. The model came out 7.1% under the transistors at tt, 5.9% under at ss_cold, 10.6% under at ss_hot (a miss), 3.9% under at ff_cold and 9.1% over at ff_hot. The simulated loop gain is not a two-pole one: above the crossover the second stage, the nulling zero and the load give a complex pair, so at ss_hot the closed loop has a slow real pole (3.6 MHz) that the two-pole fit puts elsewhere, and the simulated settling has a tail that the fit does not. Ideal bias lines in place of amux_bias gave the same step, so the bias was not the cause.
+- Attempt 2: the integrator is followed by a second-order section of natural frequency and Q, and the gain, frequency and Q are fitted to the simulated loop gain from a hundredth of the crossover to three times it (``fit_loop`` in ``model/budget.py``). The model is now 2.9% over at tt, 1.0% under at ss_cold, 1.6% over at ss_hot, 4.7% over at ff_cold and 2.0% over at ff_hot. The fitted Q is 0.84 at ss_hot and 0.6 V.
+- With the vbp reference of amux_bias five times too wide (the planted fault ``tests/faults/bias_mirror_ratio.patch``), the OTA runs at about a fifth of its current; the model still agrees with the transistors (-0.7% at ss_hot, 2673 ns against 2690 ns) and its own error row reads 9.8 mV there, of which 7.6 mV is settling.
+
 Benches and tools
 -----------------
 

@@ -135,12 +135,12 @@ Cases of the review of the first cut
      - The model reads its parameters from the circuit, so a circuit fault moves model and transistors together and can't fail the agreement row.
      - Serious
      - The model also prints its own total error at 2 us, with a row of the project's own, and the model-moving fault aims at that row.
-     - Not built yet: listed in ``signoff/pending`` under ``model`` and ``fault_model``.
+     - Row ``model_error`` of bench ``model`` (the model's total error 2 us after a switch, worst over the signal range, at most 5 mV at every corner), and the planted fault ``tests/faults/bias_mirror_ratio.patch``, which makes the vbp reference of amux_bias five times too wide and must fail that row. On its own, ``signoff sim signoff/amux4.toml model --corner ss_hot`` with the fault applied read 9.8 mV, with the agreement row still met.
    * - V6
      - The settling budget used 1.8 V/us of slew where 10 uA into 3.5 pF gives 2.8 V/us.
      - Minor
      - Every settling term of the model comes from a block bench at the same corner.
-     - Not built yet: listed in ``signoff/pending`` under ``model``.
+     - Bench ``model`` takes the dead time and pedestal from ``bench/model_switch.spice``, the slew rate as dV/dt on a step from ``bench/model_ota.spice`` (the mean dV/dt from 20% to 80% of a 0.4 V step, 1.45 V/us at ss_hot), and the loop from ``bench/model_loop.spice``, all through $SIGNOFF_NETLIST at the corner of the run, and prints each of them. Row ``model_agreement``.
    * - V7
      - The comment beside the pfet switch said that the feedthrough cancels. Only the overlap feedthrough does, and the nfet's channel charge leaves a pedestal on com.
      - Minor
