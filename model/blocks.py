@@ -243,7 +243,8 @@ def by_input(rows, name, voltages, keys, unit_keys):
     return figures
 
 
-def noise_spectrum(path):
+def columns(path, names):
+    """The columns of a wrdata file, which must have one column for each name."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: missing")
@@ -251,23 +252,20 @@ def noise_spectrum(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"{path}: unparsed ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise SimulationError(f"{path}: expected frequency and density columns")
-    return data[:, 0], data[:, 1]
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {', '.join(names)} columns")
+    return data.T
+
+
+def noise_spectrum(path):
+    frequency, density = columns(path, ("frequency", "density"))
+    return frequency, density
 
 
 def loop_response(path):
     """Frequency and complex loop gain, as wrdata writes a complex vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path}: unparsed ({error})") from None
-    if data.shape[1] != 3 or data.shape[0] < 2:
-        raise SimulationError(f"{path}: expected frequency, real and imaginary columns")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, real, imaginary = columns(path, ("frequency", "real", "imaginary"))
+    return frequency, real + 1j * imaginary
 
 
 # BLOCK FIGURES
