@@ -40,8 +40,11 @@ def read_config(name):
     included = config.get("include")
     if included:
         base = tomllib.loads((ROOT / included).read_text())
-        for key in ("spec", "bench"):
-            config[key] = base.get(key, []) + config.get(key, [])
+        for key, value in base.items():
+            if key in ("spec", "bench"):
+                config[key] = value + config.get(key, [])
+            else:
+                config.setdefault(key, value)
     return config
 
 
@@ -74,7 +77,9 @@ def rows(run):
         if check is None:
             raise DatasheetError(f"{report_path}: no spec section")
 
-        found = [(item["name"], item["status"], item["text"]) for item in check["items"]]
+        # signoff lists the corners that it ran as an item of its own, which is no row
+        found = [(item["name"], item["status"], item["text"]) for item in check["items"]
+                 if item["name"] != "corners"]
         for note in check["notes"]:
             stretch = STRETCH.match(note)
             if stretch:
@@ -91,6 +96,9 @@ def rows(run):
                 entry.update(value=None, unit=spec.get("unit", ""), limit="", where=text)
             else:
                 entry.update(parse_item(text))
+            if bench is not None and "no_corners" in bench:
+                # signoff files a command that no corner bears on under tt
+                entry["where"] = f"no transistor corner: {bench['no_corners']}"
             table.append(entry)
     return table
 

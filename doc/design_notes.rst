@@ -80,9 +80,11 @@ Benches and tools
 - The model lines first given to the sizing script stopped ngspice with an undefined ``corner_factor``. The script now builds its model lines from the kit's library section for each corner and swaps in the resistor and capacitor corner files.
 - pfet_01v8 has a kink in weak inversion, so its slope factor fitted from the weak-inversion peak of gm/ID left a 14 to 21% residual. The fit now uses three decades below an IC of about 8, where the residual is under 6%, and the fitted n of pfet_01v8 is 1.9 to 2.5.
 - The kit's weak-inversion Cdg is several times the EKV transcapacitance, so the zero and the nulling resistor use the kit's own Cdg.
+- ``doc/datasheet.py`` first stopped on the CI run's reports: it took the configuration's kind from ``signoff/NAME.toml`` alone, where the included limits file holds it, and it took the item in which signoff lists the corners that it ran for a row. It now reads the kind from either file and leaves that item out. It also shows the controller's rows, which signoff files under tt, with the reason why no transistor corner bears on them.
 
 Run time
 --------
 
 - The first whole ``signoff run signoff/amux4.toml`` on 8 cores took 42 s for the specification rows (600 mismatch operating points of the DC error included) and 2 s for the planted fault, as signoff printed them.
 - With amux_ota and amux_switch drawn and extracted, ``bash .ci/run`` on a clean clone with an empty HOME took 1 min 43 s on 8 cores (2026-12-25). signoff printed 78 s for the specification rows of ``signoff/amux4.toml`` and 2 s for its fault, and under 25 s for each drawn cell's configuration, with DRC, LVS, extraction and the layout fault.
+- With the model, the controller's benches and its OpenROAD flow added, ``bash .ci/run`` on a clean clone of commit 636f39f with an empty HOME took 5 min 14 s on 8 cores (2026-12-25). signoff printed 182 s for the specification rows of ``signoff/amux4.toml`` and 99 s for its three faults.
