@@ -86,15 +86,24 @@ def leakage_error(current, path_resistance):
     return current * path_resistance
 
 
+# SWEEPS
+def sweep(frequency, values, kind, what):
+    """A frequency sweep from a block bench: matching, finite columns at rising frequencies."""
+    frequency, values = np.asarray(frequency, float), np.asarray(values, kind)
+    if frequency.size < 2 or frequency.shape != values.shape:
+        raise FigureError(f"{what} needs matching frequency and value columns")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise FigureError(f"{what} is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise FigureError(f"{what} is garbled")
+    return frequency, values
+
+
 # NOISE
 def integrated_noise(frequency, density, band=NOISE_BAND):
     """Rms of a noise density (V/rtHz) integrated over the band."""
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    if frequency.size < 2 or frequency.shape != density.shape:
-        raise FigureError("noise spectrum needs matching frequency and density columns")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise FigureError("noise spectrum is not finite")
-    if np.any(density < 0) or np.any(np.diff(frequency) <= 0):
+    frequency, density = sweep(frequency, density, float, "noise spectrum")
+    if np.any(density < 0):
         raise FigureError("noise spectrum is garbled")
     if frequency[0] > band[0] * 1.001 or frequency[-1] < band[1] * 0.999:
         raise FigureError(f"noise spectrum {frequency[0]:g} to {frequency[-1]:g} Hz does not span the band")
@@ -143,12 +152,8 @@ def two_pole_loop(gbw, phase_margin):
 def fit_loop(frequency, response, gbw):
     """Loop of gain, natural frequency and Q whose response is closest, in log magnitude and
     phase, to the simulated loop gain between a hundredth of the crossover and three times it."""
-    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
-    if frequency.size < 2 or frequency.shape != response.shape:
-        raise FigureError("loop response needs matching frequency and gain columns")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise FigureError("loop response is not finite")
-    if np.any(np.diff(frequency) <= 0) or np.any(response == 0):
+    frequency, response = sweep(frequency, response, complex, "loop response")
+    if np.any(response == 0):
         raise FigureError("loop response is garbled")
     band = (frequency >= gbw / 100) & (frequency <= 3 * gbw)
     if frequency[0] > gbw / 100 or frequency[-1] < 3 * gbw or band.sum() < 10:
