@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = amux_esd amux_switch amux_keeper amux_ota amux_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = amux_ota amux_switch
+DRAWN = amux_ota amux_switch amux_bias
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -110,14 +110,3 @@ C {devices/lab_pin.sym} 620 -130 0 0 {name=l32 lab=vbpc}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l35 lab=vss}
-
-C {devices/capa.sym} 1000 -400 0 0 {name=Cw_a1 m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=l36 lab=a1}
-C {devices/lab_pin.sym} 1000 -370 0 0 {name=l37 lab=vss}
-C {devices/capa.sym} 1080 -400 0 0 {name=Cw_a2 m=1 value=5f}
-C {devices/lab_pin.sym} 1080 -430 0 0 {name=l38 lab=a2}
-C {devices/lab_pin.sym} 1080 -370 0 0 {name=l39 lab=vss}
-C {devices/capa.sym} 1160 -400 0 0 {name=Cw_pb m=1 value=5f}
-C {devices/lab_pin.sym} 1160 -430 0 0 {name=l40 lab=pb}
-C {devices/lab_pin.sym} 1160 -370 0 0 {name=l41 lab=vss}
-T {wire loads} 1000 -480 0 0 0.2 0.2 {}

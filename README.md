@@ -44,7 +44,7 @@ With all selects low, a keeper holds the common node at vss, so the output sits 
 | amux_switch | `xschem/amux_switch.sch`, drawn in `layout/amux_switch.tcl` | transmission gate and its break-before-make driver, with a starved delay from vbn |
 | amux_keeper | `xschem/amux_keeper.sch`, typed out by `xschem/write_keeper.py` | NOR of the four selects driving a weak nfet from com to vss |
 | amux_ota | `xschem/amux_ota.sch`, drawn in `layout/amux_ota.tcl` | PMOS pair with its well on the common source, NMOS mirror, nfet_01v8 second stage with a cascoded PMOS load, cap_mim_m3_1 Miller capacitor with a res_high_po nulling resistor |
-| amux_bias | `xschem/amux_bias.sch` | low-voltage cascode mirrors for vbp, vbpc and vbn, with the NMOS cascode gate taken from the ibias path |
+| amux_bias | `xschem/amux_bias.sch`, drawn in `layout/amux_bias.tcl` | low-voltage cascode mirrors for vbp, vbpc and vbn, with the NMOS cascode gate taken from the ibias path |
 | amux4 | `netlist/amux4.spice` | hand-written top level with the wire-load and coupling estimates between cells |
 | amux_ctrl | `rtl/amux_ctrl.sv`, routed by `flow/` | channel controller in SystemVerilog, run in the function bench through d_cosim (Icarus) and routed by the stock OpenROAD flow for sky130hd at 50 MHz |
 
@@ -114,7 +114,7 @@ The project needs these tools on the PATH, all present on the design machines: `
 
 ```
 make function   # netlists the schematics, draws the layouts and runs the whole-circuit function bench at tt
-make layout     # draws amux_ota and amux_switch into build/layout
+make layout     # draws amux_ota, amux_switch and amux_bias into build/layout
 make test       # pytest, then signoff run on every configuration in signoff/, then prints signoff/pending
 make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.rst (not in CI)
 make plots      # the PNG of each drawn cell in doc/plots
