@@ -4,7 +4,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = amux_esd amux_switch amux_keeper amux_ota amux_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = amux_esd amux_switch amux_keeper amux_ota amux_bias
+LEAVES = amux_esd amux_switch amux_keeper amux_ota amux_bias
+DRAWN = $(LEAVES) amux4
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,8 +41,12 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
-		&& test -s $*.gds && test -s $*.mag \
+		&& test -s $*.gds && test -s $*.mag && ! grep -q "must be at least" $*.log \
 		&& echo "LAYOUT OK $*" || { tail -20 $*.log; echo "LAYOUT FAIL $*"; exit 1; }
+
+# The top instances the drawn leaves, so it is redrawn after any of them, and
+# Magic writes its LEF abstract beside the layout folder.
+build/layout/amux4.gds: $(LEAVES:%=build/layout/%.gds)
 
 # CONTROLLER FOR D_COSIM
 # Icarus leaves the outputs stuck without a timescale, so the command file gives one.

@@ -206,7 +206,7 @@ foreach name {M1 M3 M6 M7 M10 M12} {
     drop $name ring $top(vdd)
 }
 via [terminal M14 ring] $top(vdd)
-hline $top(vdd) [terminal M3 left] [terminal M14 ring]
+hline $top(vdd) [terminal M3 ring] [terminal M14 ring]
 
 foreach name {M2 M5 M8 M9 M11 M13} {
     drop $name left $bottom(vss)
@@ -267,11 +267,28 @@ drop M14 right $signal(com)
 drop M15 right $signal(com)
 hline $signal(com) [terminal M14 right] [terminal M15 right]
 
+# SELECT AND BIAS STUBS
+# sel goes down on metal3 to the south edge, where the top level's select bus
+# passes. vbn leaves west on metal2, because metal3 under the delay capacitor
+# would break its spacing.
+set south -0.3
+set west [expr {$dev(M5,left) - 0.3}]
+set x [terminal M1 gate]
+box values [um [expr {$x - 0.14}]] [um [expr {$middle(high) - 0.14}]] \
+    [um [expr {$x + 0.14}]] [um [expr {$middle(high) + 0.14}]]
+sky130::via2_draw
+rect metal3 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$middle(high) + 0.15}]
+hline $middle(high) $west [terminal M5 gate]
+
 # PORTS
 pin in 1 [terminal M15 left] $signal(in) signal input
 pin com 2 [terminal M15 right] $signal(com) signal inout
-pin sel 3 [terminal M1 gate] $middle(high) signal input
-pin vbn 4 [terminal M5 gate] $middle(high) signal input
+box values [um [expr {$x - 0.1}]] [um $south] [um [expr {$x + 0.1}]] [um [expr {$south + 0.2}]]
+label sel c metal3
+port sel make 3
+port sel class input
+port sel use signal
+pin vbn 4 [expr {$west + 0.1}] $middle(high) signal input
 pin vdd 5 [terminal M14 ring] $top(vdd) power inout
 pin vss 6 [terminal M15 ring] $bottom(vss) ground inout
 
