@@ -1,15 +1,38 @@
-amux_ota loop gain with the 2 pF load, broken at inn
+amux_ota loop gain with the 2 pF load, broken at inn, fed through the on channel
 
 xbias ibias vbp vbpc vbn vdd 0 amux_bias
-xota inp inn out vbp vbpc vdd 0 amux_ota
+xota com inn out vbp vbpc vdd 0 amux_ota
 
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 {vdd}
 iib vdd ibias 10u
 
-* INPUT AND LOAD
+* CHANNELS
+* inp is fed as the macro feeds it: channel 0 on through its source, protection and
+* switch, the other three off, and the keeper on com. The macro's own com wiring,
+* 18.4 fF in its extraction beyond the cells, is the one estimate here.
 vsrc src 0 0.4
-rsrc src inp 1k
+rsrc src pad0 1k
+xesd0 pad0 core0 vdd 0 amux_esd
+xswitch0 core0 com sel0 vbn vdd 0 amux_switch
+vsel0 drive0 0 {vdd}
+xseldrive0 drive0 sel0 select_driver
+voff off 0 0.4
+roff1 off pad1 1k
+xesd1 pad1 core1 vdd 0 amux_esd
+xswitch1 core1 com seloff vbn vdd 0 amux_switch
+roff2 off pad2 1k
+xesd2 pad2 core2 vdd 0 amux_esd
+xswitch2 core2 com seloff vbn vdd 0 amux_switch
+roff3 off pad3 1k
+xesd3 pad3 core3 vdd 0 amux_esd
+xswitch3 core3 com seloff vbn vdd 0 amux_switch
+vseloff driveoff 0 0
+xseldriveoff driveoff seloff select_driver
+xkeep sel0 seloff seloff seloff com vdd 0 amux_keeper
+cwire com 0 18.4f
+
+* LOAD
 .include bench/conditions.spice
 xload out 0 sampling_load
 

@@ -1,4 +1,4 @@
-amux4 model: switch delay, pedestal, on path and pin leakage
+amux4 model: switch delay, pedestal, on path and the leakage that flows in it
 
 .include bench/conditions.spice
 
@@ -55,23 +55,41 @@ xpathdrive pathdrive pathsel select_driver
 epath pathhold 0 pathsource 0 1
 vpathdrop pathhold pathcom 0.01
 
-* PIN LEAKAGE
-* The leakage bench's circuit: channel on at 0.4 V, off pin swept.
-vleakon leakonsource 0 0.4
-rleakon leakonsource leakonpad 1k
-xesdleakon leakonpad leakoncore vdd 0 amux_esd
-xswitchleakon leakoncore leakcom leakonsel vbn vdd 0 amux_switch
-vleakonsel leakondrive 0 {vdd}
-xleakondrive leakondrive leakonsel select_driver
-vleak leaksource 0 0.4
-rleak leaksource leakpad 1k
-xesdleak leakpad leakcore vdd 0 amux_esd
-xswitchleak leakcore leakcom leakoffsel vbn vdd 0 amux_switch
-vleakoffsel leakoffdrive 0 0
-xleakoffdrive leakoffdrive leakoffsel select_driver
+* CORE PATH
+* Source and protection alone, with the core held 10 mV below the source.
+vcorepath coresource 0 0.4
+rcorepath coresource corepad 1k
+xesdcore corepad corecore vdd 0 amux_esd
+ecore corehold 0 coresource 0 1
+vcoredrop corehold corecore 0.01
+
+* ON-PATH LEAKAGE
+* Channel A on at the input, the other three off at the far end of the range,
+* and the keeper on their common node. vonswitch reads what flows on through the
+* switch to the common node, the rest of vonsource's current goes into the clamps.
+vonsource onsource 0 0.4
+ronsource onsource onpad 1k
+xesdon onpad oncore vdd 0 amux_esd
+vonswitch oncore onin 0
+xswitchon onin leakcom onsel vbn vdd 0 amux_switch
+vonsel ondrive 0 {vdd}
+xondrive ondrive onsel select_driver
+voffsource offsource 0 0.6
+roff1 offsource offpad1 1k
+xesdoff1 offpad1 offcore1 vdd 0 amux_esd
+xswitchoff1 offcore1 leakcom offsel vbn vdd 0 amux_switch
+roff2 offsource offpad2 1k
+xesdoff2 offpad2 offcore2 vdd 0 amux_esd
+xswitchoff2 offcore2 leakcom offsel vbn vdd 0 amux_switch
+roff3 offsource offpad3 1k
+xesdoff3 offpad3 offcore3 vdd 0 amux_esd
+xswitchoff3 offcore3 leakcom offsel vbn vdd 0 amux_switch
+voffsel offdrive 0 0
+xoffdrive offdrive offsel select_driver
+xkeepon onsel offsel offsel offsel leakcom vdd 0 amux_keeper
 
 .control
-save i(vprobein0) i(vprobecom0) i(vprobein1) i(vprobecom1) v(sel0) v(sel1) v(com) i(vleak) i(vpathdrop)
+save i(vprobein0) i(vprobecom0) i(vprobein1) i(vprobecom1) v(sel0) v(sel1) v(com) i(vpathdrop) i(vcoredrop) i(vonswitch) i(vonsource)
 tran 0.1n 1400n 0 0.2n
 let conductance0 = (i(vprobecom0) - i(vprobein0)) / 0.2
 let conductance1 = (i(vprobecom1) - i(vprobein1)) / 0.2
@@ -110,17 +128,23 @@ let pedestal_fall_mv = (com_dead_fall - com_before_fall) * 1000
 let tau_fall_ns = (t63_fall - on_fall) * 1e9
 echo "fall delay_ns=$&delay_fall_ns pedestal_mv=$&pedestal_fall_mv tau_ns=$&tau_fall_ns"
 
-* LEAKAGE
-dc vleak 0.2 0.6 0.01
-let leak_na = vecmax(abs(i(vleak)) * 1e9)
-echo "leakage leak_na=$&leak_na"
-
-* ON PATH
+* ON PATH AND ITS LEAKAGE
+* The off channels sit at whichever end of the range is farther from the input.
 foreach vin @INPUTS@
   alter vpath dc = $vin
+  alter vcorepath dc = $vin
+  alter vonsource dc = $vin
+  if $vin < 0.4
+    alter voffsource dc = 0.6
+  else
+    alter voffsource dc = 0.2
+  end
   op
   let path_ohm = 0.01 / abs(i(vpathdrop))
-  echo "path vin=$vin path_ohm=$&path_ohm"
+  let core_ohm = 0.01 / abs(i(vcoredrop))
+  let com_na = 1e9 * i(vonswitch)
+  let clamp_na = -1e9 * i(vonsource) - com_na
+  echo "path vin=$vin path_ohm=$&path_ohm core_ohm=$&core_ohm clamp_na=$&clamp_na com_na=$&com_na"
   destroy all
 end
 .endc

@@ -286,18 +286,19 @@ def measure(voltages):
         row = single(records(output, "model_switch", direction, ("delay_ns", "pedestal_mv", "tau_ns")), direction)
         figures.update({f"{key}_{direction}_{unit}": row[f"{key}_{unit}"]
                         for key, unit in (("delay", "ns"), ("pedestal", "mv"), ("tau", "ns"))})
-    figures.update(single(records(output, "model_switch", "leakage", ("leak_na",)), "leakage"))
-    figures.update(by_input(records(output, "model_switch", "path", ("vin", "path_ohm")), "model_switch",
-                            voltages, ("path",), ("ohm",)))
+    keys, units = ("path", "core", "clamp", "com"), ("ohm", "ohm", "na", "na")
+    rows = records(output, "model_switch", "path", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
+    figures.update(by_input(rows, "model_switch", voltages, keys, units))
 
     # Buffer
     substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"])}
     output = simulate("model_ota", substitutions=substitutions)
-    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror")
-    units = ("mv", "us", "us", "ua", "ua")
+    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "tail")
+    units = ("mv", "us", "us", "ua", "ua", "v")
     rows = records(output, "model_ota", "ota", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
     figures.update(by_input(rows, "model_ota", voltages, keys, units))
     figures.update(single(records(output, "model_ota", "slew", ("slew_rise_v_per_us", "slew_fall_v_per_us")), "slew"))
+    figures.update(single(records(output, "model_ota", "nodes", ("tail_pf", "mirror_pf")), "nodes"))
 
     output = simulate("model_loop", substitutions={"INPUTS": listed})
     figures.update(by_input(records(output, "model_loop", "loop", ("vin", "gbw_mhz", "pm_deg")),

@@ -74,16 +74,12 @@ def com_capacitance(time_constant, path_resistance):
     return time_constant / path_resistance
 
 
-def injection_residual(pedestal, path_resistance, capacitance, time_after_on):
-    """What is left of the pedestal on the common node, decaying through the on path."""
-    if time_after_on < 0:
-        return pedestal
-    return pedestal * math.exp(-time_after_on / (path_resistance * capacitance))
-
-
 # LEAKAGE
-def leakage_error(current, path_resistance):
-    return current * path_resistance
+def leakage_error(clamp_current, core_resistance, com_current, path_resistance):
+    """Drop from the source to the common node. The on channel's clamps draw their
+    current through the source and the protection resistor, and what flows on into
+    the common node (off switches, keeper) crosses the whole on path."""
+    return -(clamp_current * core_resistance + com_current * path_resistance)
 
 
 # SWEEPS
@@ -175,13 +171,31 @@ def fit_loop(frequency, response, gbw):
     return {"gain": gain, "natural": natural, "quality": quality, "misfit": worst_misfit}
 
 
-def buffer_response(time, start, final, slew, loop, input_time_constant=0.0):
+# TAIL CHARGE
+def tail_kick(tail_capacitance, tail_before, tail_after, tail_current, slew):
+    """Step of the Miller integrator (V) as the pair's tail node moves between the
+    operating points of the old and new input.
+
+    The tail sits a Vsg above the lower of the two gates. On a falling input it drops with
+    the input at once, and its charge leaves through the input device into the Miller
+    capacitor, whose size is tail_current / slew. On a rising input it follows the output
+    instead, and the current that charges it is already in the measured rise slew.
+    """
+    if tail_capacitance < 0 or tail_current <= 0 or slew <= 0:
+        raise FigureError("tail kick needs a capacitance, a tail current and a slew rate")
+    if tail_after >= tail_before:
+        return 0.0
+    return -tail_capacitance * (tail_before - tail_after) * slew / tail_current
+
+
+def buffer_response(time, start, final, slew, loop, input_time_constant=0.0, kick=0.0):
     """Output of the buffer in unity gain while its input moves from start to final through
     the on path's time constant.
 
     The pair is in weak inversion, so the Miller integrator gets I tanh(e / 2 n UT), which is
     slew tanh(K e / slew) in output volts because K / slew = gm / I = 1 / (2 n UT). The second
-    stage and the load follow the integrator through 1 / (1 + a1 s + a2 s^2).
+    stage and the load follow the integrator through 1 / (1 + a1 s + a2 s^2). The integrator
+    starts kick away from the output (tail_kick).
     """
     if slew <= 0:
         raise FigureError(f"slew rate must be positive, got {slew:g}")
@@ -203,18 +217,18 @@ def buffer_response(time, start, final, slew, loop, input_time_constant=0.0):
         return [drive, rate, (integrator - output - a1 * rate) / a2]
 
     fastest = min(1 / gain, a1, math.sqrt(a2) if a2 else a1)
-    solution = solve_ivp(derivative, (0, time[-1]), [start, start, 0.0], method="LSODA", t_eval=time,
+    solution = solve_ivp(derivative, (0, time[-1]), [start + kick, start, 0.0], method="LSODA", t_eval=time,
                          rtol=1e-9, atol=1e-12, max_step=fastest / 4)
     if not solution.success:
         raise FigureError(f"step response failed: {solution.message}")
     return solution.y[1]
 
 
-def settling_time(delay, start, final, slew, loop, input_time_constant=0.0, tolerance=TOLERANCE):
+def settling_time(delay, start, final, slew, loop, input_time_constant=0.0, kick=0.0, tolerance=TOLERANCE):
     """Select edge to the last entry into final +- tolerance: the delay until the new
     switch conducts, then the buffer's response."""
     time = np.arange(0, HORIZON + TIME_STEP / 2, TIME_STEP)
-    output = buffer_response(time, start, final, slew, loop, input_time_constant)
+    output = buffer_response(time, start, final, slew, loop, input_time_constant, kick)
     try:
         response = settle.settle_time(time, output, 0.0, HORIZON - 10 * TIME_STEP, final, tolerance)
     except settle.MeasurementError as error:
@@ -222,13 +236,14 @@ def settling_time(delay, start, final, slew, loop, input_time_constant=0.0, tole
     return delay + response
 
 
-def settling_residual(delay, start, final, slew, loop, input_time_constant=0.0, sample_time=SAMPLE_TIME):
+def settling_residual(delay, start, final, slew, loop, input_time_constant=0.0, kick=0.0,
+                      sample_time=SAMPLE_TIME):
     """Output error at the sample time after the select edge."""
     after_on = sample_time - delay
     if after_on <= 0:
         return start - final
     time = np.linspace(0, after_on, max(2, int(after_on / TIME_STEP) + 1))
-    output = buffer_response(time, start, final, slew, loop, input_time_constant)
+    output = buffer_response(time, start, final, slew, loop, input_time_constant, kick)
     return output[-1] - final
 
 
@@ -255,7 +270,8 @@ def worst(errors):
 
 # CHANNEL SWITCH
 def switch_step(figures, old, new):
-    """Delay, start voltage, slew and input time constant of a switch from old to new (V)."""
+    """Delay, start voltage, slew, input time constant and tail kick of a switch from old
+    to new (V)."""
     direction, measured_end = ("rise", RANGE[1]) if new > old else ("fall", RANGE[0])
     delay = positive(figures, f"delay_{direction}_ns") * 1e-9
     pedestal = figure(figures, f"pedestal_{direction}_mv") * 1e-3
@@ -263,9 +279,12 @@ def switch_step(figures, old, new):
     capacitance = com_capacitance(positive(figures, f"tau_{direction}_ns") * 1e-9,
                                   positive(figures, f"path_{label(measured_end)}_ohm"))
     resistance = positive(figures, f"path_{label(new)}_ohm")
+    kick = tail_kick(positive(figures, "tail_pf") * 1e-12, positive(figures, f"tail_{label(old)}_v"),
+                     positive(figures, f"tail_{label(new)}_v"),
+                     2 * positive(figures, f"id_pair_{label(new)}_ua") * 1e-6, slew)
     return {"delay": delay, "pedestal": pedestal, "start": old + pedestal, "slew": slew,
             "capacitance": capacitance, "resistance": resistance,
-            "time_constant": resistance * capacitance}
+            "time_constant": resistance * capacitance, "kick": kick}
 
 
 def buffer_loop(figures, voltage):
@@ -280,7 +299,7 @@ def model_settling(figures, old, new):
     """Modelled settling time (s) of a channel switch from old to new."""
     step = switch_step(figures, old, new)
     return settling_time(step["delay"], step["start"], new, step["slew"], buffer_loop(figures, new),
-                         step["time_constant"])
+                         step["time_constant"], step["kick"])
 
 
 def error_terms(figures, voltage):
@@ -292,11 +311,11 @@ def error_terms(figures, voltage):
     for old in RANGE:
         if abs(old - voltage) < 1e-9:
             continue
+        # The pedestal's own share is what it adds to the response of the plain step.
         step = switch_step(figures, old, voltage)
-        after_on = SAMPLE_TIME - step["delay"]
-        settling = settling_residual(step["delay"], step["start"], voltage, step["slew"], loop,
-                                     step["time_constant"])
-        injection = injection_residual(step["pedestal"], step["resistance"], step["capacitance"], after_on)
+        rest = (voltage, step["slew"], loop, step["time_constant"], step["kick"])
+        settling = settling_residual(step["delay"], old, *rest)
+        injection = settling_residual(step["delay"], step["start"], *rest) - settling
         residuals[old] = (abs(settling) + abs(injection), settling, injection)
     old = max(residuals, key=lambda key: residuals[key][0])
     _, settling, injection = residuals[old]
@@ -311,7 +330,10 @@ def error_terms(figures, voltage):
     terms = {
         "systematic": figure(figures, f"offset_{label(voltage)}_mv") * 1e-3,
         "injection": injection,
-        "leakage": leakage_error(figure(figures, "leak_na") * 1e-9, positive(figures, f"path_{label(voltage)}_ohm")),
+        "leakage": leakage_error(figure(figures, f"clamp_{label(voltage)}_na") * 1e-9,
+                                 positive(figures, f"core_{label(voltage)}_ohm"),
+                                 figure(figures, f"com_{label(voltage)}_na") * 1e-9,
+                                 positive(figures, f"path_{label(voltage)}_ohm")),
         "settling": settling,
         "offset_sigma": offset_sigma,
         "noise_sigma": positive(figures, f"noise_{label(voltage)}_uv") * 1e-6,
@@ -333,8 +355,12 @@ def run_bench():
         figures[f"loop_natural_{label(voltage)}_mhz"] = fit["natural"] / (2 * math.pi * 1e6)
         figures[f"loop_q_{label(voltage)}"] = fit["quality"]
         figures[f"loop_misfit_{label(voltage)}"] = fit["misfit"]
-    transistors = figures["settle_rise_ns"] * 1e-9
-    model = model_settling(figures, *RANGE)
+    agreement = {}
+    for direction, (old, new) in (("rise", RANGE), ("fall", RANGE[::-1])):
+        model = model_settling(figures, old, new)
+        figures[f"model_settle_{direction}_ns"] = model * 1e9
+        agreement[direction] = settle_error_pct(model, positive(figures, f"settle_{direction}_ns") * 1e-9)
+        figures[f"settle_error_{direction}_pct"] = agreement[direction]
     budget = {voltage: error_terms(figures, voltage) for voltage in inputs}
     voltage, error = worst({voltage: terms["total"] for voltage, terms in budget.items()})
 
@@ -345,8 +371,7 @@ def run_bench():
     print(f"offset_3sigma_mv = {SIGMAS * budget[voltage]['offset_sigma'] * 1e3:.6g}")
     print(f"noise_3sigma_mv = {SIGMAS * budget[voltage]['noise_sigma'] * 1e3:.6g}")
     print(f"error_vin = {voltage:.6g}")
-    print(f"model_settle_ns = {model * 1e9:.6g}")
-    print(f"settle_error_pct = {settle_error_pct(model, transistors):.6g}")
+    print(f"settle_error_pct = {agreement[worst(agreement)[0]]:.6g}")
     print(f"error_mv = {error * 1e3:.6g}")
 
     write_budget(Path(blocks.run_folder()) / "budget.csv", budget)

@@ -156,13 +156,34 @@ def test_mirror_is_referred_to_the_input_by_gm_ratio():
     assert budget.random_offset_sigma(0.3e-3, 0.4e-3, 50e-6, 100e-6) == pytest.approx(math.hypot(0.3e-3, 0.2e-3))
 
 
-def test_pedestal_decays_through_the_on_path():
-    assert budget.injection_residual(-9e-3, 3e3, 0.5e-12, 3e-9) == pytest.approx(-9e-3 * math.exp(-2))
-    assert budget.injection_residual(-9e-3, 3e3, 0.5e-12, -1e-9) == -9e-3
+def test_clamp_current_crosses_the_core_path_and_com_current_the_whole_path():
+    assert budget.leakage_error(20e-9, 1.8e3, 0.0, 2.5e3) == pytest.approx(-36e-6)
+    assert budget.leakage_error(0.0, 1.8e3, 20e-9, 2.5e3) == pytest.approx(-50e-6)
+    assert budget.leakage_error(20e-9, 1.8e3, -10e-9, 2.5e3) == pytest.approx(-11e-6)
 
 
-def test_leakage_times_path():
-    assert budget.leakage_error(20e-9, 2.5e3) == pytest.approx(50e-6)
+# TAIL CHARGE
+def test_falling_tail_moves_its_charge_into_the_miller_capacitor():
+    # 1.8 pF dropping 0.4 V into 10 uA / 1.6 V/us = 6.25 pF
+    kick = budget.tail_kick(1.8e-12, 1.23, 0.83, 10e-6, 1.6e6)
+    assert kick == pytest.approx(-1.8 / 6.25 * 0.4)
+    assert budget.tail_kick(1.8e-12, 0.83, 1.23, 10e-6, 1.6e6) == 0.0
+    assert budget.tail_kick(3.6e-12, 1.23, 0.83, 10e-6, 1.6e6) == pytest.approx(2 * kick)
+
+
+@pytest.mark.parametrize("arguments", [(-1e-12, 1.2, 0.8, 10e-6, 1.6e6), (1e-12, 1.2, 0.8, 0.0, 1.6e6),
+                                       (1e-12, 1.2, 0.8, 10e-6, -1.6e6)])
+def test_impossible_tail_kick_fails(arguments):
+    with pytest.raises(budget.FigureError):
+        budget.tail_kick(*arguments)
+
+
+def test_a_kick_the_way_of_the_step_shortens_it_and_against_it_lengthens_it():
+    plain = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0))
+    helped = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0), kick=-0.1)
+    hindered = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0), kick=0.1)
+    assert helped < plain - 30e-9
+    assert hindered > plain + 30e-9
 
 
 # NOISE
@@ -207,13 +228,15 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
 
 def block_figures(slew_rise=1.6, slew_fall=1.6):
     figures = {"pair_inp_um2": 200, "pair_inn_um2": 200, "mirror_d_um2": 240, "mirror_x_um2": 240,
-               "leak_na": 20.0, "slew_rise_v_per_us": slew_rise, "slew_fall_v_per_us": slew_fall}
+               "tail_pf": 1.0, "slew_rise_v_per_us": slew_rise, "slew_fall_v_per_us": slew_fall}
     for direction in ("rise", "fall"):
         figures.update({f"delay_{direction}_ns": 60.0, f"pedestal_{direction}_mv": -8.0,
                         f"tau_{direction}_ns": 1.5})
     for voltage in (0.2, 0.4, 0.6):
         name = blocks.label(voltage)
-        figures.update({f"path_{name}_ohm": 2500.0, f"offset_{name}_mv": -0.1, f"gm_pair_{name}_us": 100.0,
+        figures.update({f"path_{name}_ohm": 2500.0, f"core_{name}_ohm": 1800.0, f"clamp_{name}_na": 10.0,
+                        f"com_{name}_na": 10.0, f"tail_{name}_v": 0.65 + voltage, f"id_pair_{name}_ua": 5.0,
+                        f"offset_{name}_mv": -0.1, f"gm_pair_{name}_us": 100.0,
                         f"gm_mirror_{name}_us": 120.0, f"loop_gain_{name}_mhz": 3.0,
                         f"loop_natural_{name}_mhz": 10.0, f"loop_q_{name}": 0.8,
                         f"noise_{name}_uv": 170.0})
@@ -232,8 +255,8 @@ def test_a_settled_channel_is_offset_and_noise():
     offset_sigma = math.hypot(5.856e-3 * math.sqrt(2 / 200), 3.356e-3 * math.sqrt(2 / 240) * 1.2)
     assert terms["offset_sigma"] == pytest.approx(offset_sigma)
     assert abs(terms["settling"]) < 1e-6
-    assert terms["leakage"] == pytest.approx(50e-6)
-    assert terms["total"] == pytest.approx(0.1e-3 + 50e-6 + 3 * math.hypot(offset_sigma, 170e-6), rel=1e-3)
+    assert terms["leakage"] == pytest.approx(-43e-6)
+    assert terms["total"] == pytest.approx(0.1e-3 + 43e-6 + 3 * math.hypot(offset_sigma, 170e-6), rel=1e-3)
 
 
 @pytest.mark.parametrize("value", [None, "nan", "inf", "garbled", -3.0])
