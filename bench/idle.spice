@@ -50,6 +50,19 @@ meas tran com_max max v(xdut.com) from=0 to=5u
 meas tran vdd_settled find v(vdd) at=5u
 let headroom_mv = (vdd_settled - com_max) * 1000
 echo "headroom_mv = $&headroom_mv"
+
+* COMMON NODE IN THE RAMP
+* Printed for the datasheet: how high com goes, how far above the rising vdd, and
+* when it last falls under 10 mV.
+let com_over_vdd = v(xdut.com) - v(vdd)
+meas tran over_max max com_over_vdd from=0 to=5u
+meas tran com_down when v(xdut.com) = 10m fall=last from=0 to=5u
+let com_peak_mv = com_max * 1000
+let com_over_vdd_mv = over_max * 1000
+let com_down_us = com_down * 1e6
+echo "com_peak_mv = $&com_peak_mv"
+echo "com_over_vdd_mv = $&com_over_vdd_mv"
+echo "com_down_us = $&com_down_us"
 echo "t_first=5e-6 t_first_end=8e-6 vref_first=$vref_first" > settling_ref.txt
 wrdata settling.txt v(out)
 .endc

@@ -95,19 +95,27 @@ def settle_time(time, voltage, start, end, reference, tolerance=TOLERANCE_V):
     return entry - start
 
 
+def overshoot(time, voltage, start, end, reference, before):
+    """Largest excursion past the reference in the direction of the step, or zero."""
+    inside_window = (time >= start) & (time <= end)
+    direction = 1.0 if reference > before else -1.0
+    return max(0.0, float(np.max(direction * (voltage[inside_window] - reference))))
+
+
 def measure(run_dir):
     run_dir = Path(run_dir)
     windows = read_windows(run_dir / "settling_ref.txt")
     time, voltage = read_waveform(run_dir / "settling.txt")
-    figures = {}
+    settled, beyond = {}, {}
     for name, window in windows.items():
         before = np.interp(window["start"], time, voltage)
         if abs(before - window["reference"]) < 10 * TOLERANCE_V:
             raise MeasurementError(f"step {name} starts at its own reference, so no step was made")
-        settled = settle_time(time, voltage, window["start"], window["end"], window["reference"])
-        figures[f"settle_{name}_ns"] = settled * 1e9
-    figures["settle_ns"] = max(figures.values())
-    return figures
+        settled[f"settle_{name}_ns"] = settle_time(time, voltage, window["start"], window["end"],
+                                                   window["reference"]) * 1e9
+        beyond[f"overshoot_{name}_mv"] = overshoot(time, voltage, window["start"], window["end"],
+                                                   window["reference"], before) * 1e3
+    return {**settled, "settle_ns": max(settled.values()), **beyond}
 
 
 def main():

@@ -35,7 +35,7 @@ vsel3 drive3 0 0
 xseldrive3 drive3 sel3 select_driver
 
 .control
-save out vdd
+save out vdd xdut.pin0 xdut.pin1
 
 * REFERENCES
 op
@@ -50,6 +50,16 @@ set vref_fall = "$&v(out)"
 tran 1n 9.49u 0 2n
 echo "t_rise=500e-9 t_rise_end=4999e-9 vref_rise=$vref_rise t_fall=5000e-9 t_fall_end=9490e-9 vref_fall=$vref_fall" > settling_ref.txt
 wrdata settling.txt v(out)
+
+* KICK INTO THE NEW CHANNEL
+* How far the new channel's pin node is pulled toward the old level as its switch
+* closes onto the common node, for the datasheet.
+meas tran pin1_low min v(xdut.pin1) from=500n to=1500n
+meas tran pin0_high max v(xdut.pin0) from=5000n to=6000n
+let kick_rise_mv = (0.6 - pin1_low) * 1000
+let kick_fall_mv = (pin0_high - 0.2) * 1000
+echo "kick_rise_mv = $&kick_rise_mv"
+echo "kick_fall_mv = $&kick_fall_mv"
 .endc
 
 .end

@@ -29,6 +29,12 @@ let distance = abs(v(out) - out_end)
 meas tran settled when distance = 1m fall=last
 let startup_us = (settled - 120u) * 1e6
 echo "startup_us = $&startup_us"
+
+* OUTPUT PEAK
+* How far out swings while the bias starts, for the datasheet.
+meas tran out_peak max v(out) from=120u to=200u
+let out_peak_v = out_peak
+echo "out_peak_v = $&out_peak_v"
 .endc
 
 .end

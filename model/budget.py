@@ -203,6 +203,10 @@ def buffer_response(time, start, final, slew, loop, input_time_constant=0.0, kic
         raise FigureError("input time constant must not be negative")
     time = np.asarray(time, float)
     gain, a1, a2 = loop.gain, loop.a1, loop.a2
+    if a2 < 1e-4 * a1 * a1:
+        # The section's fast mode is ten thousand times quicker than its slow one,
+        # and only makes the equations stiff.
+        a2 = 0.0
 
     def source(t):
         if input_time_constant == 0:
@@ -216,7 +220,14 @@ def buffer_response(time, start, final, slew, loop, input_time_constant=0.0, kic
             return [drive, (integrator - output) / a1, 0.0]
         return [drive, rate, (integrator - output - a1 * rate) / a2]
 
-    fastest = min(1 / gain, a1, math.sqrt(a2) if a2 else a1)
+    # The steps resolve the integrator and the slower mode of the second-order section.
+    if a2 == 0:
+        slower = a1
+    elif a1 * a1 <= 4 * a2:
+        slower = math.sqrt(a2)
+    else:
+        slower = (a1 + math.sqrt(a1 * a1 - 4 * a2)) / 2
+    fastest = min(1 / gain, slower)
     solution = solve_ivp(derivative, (0, time[-1]), [start + kick, start, 0.0], method="LSODA", t_eval=time,
                          rtol=1e-9, atol=1e-12, max_step=fastest / 4)
     if not solution.success:

@@ -126,6 +126,15 @@ def test_delay_and_input_time_constant_add_to_the_settling_time():
     assert plain < delayed < plain + 5e-9 * math.log(STEP / 1e-3)
 
 
+def test_a_strongly_overdamped_section_acts_as_its_slow_mode():
+    # the fit of a buffer starved of tail current, which once hung the solver
+    overdamped = budget.Loop.resonant(3.49e6, 1.37e12, 1.03e-5)
+    first_order = budget.Loop(3.49e6, overdamped.a1)
+    slow = budget.settling_time(0.0, 0.2, 0.6, 0.28e6, overdamped)
+    assert slow == pytest.approx(budget.settling_time(0.0, 0.2, 0.6, 0.28e6, first_order), rel=1e-3)
+    assert slow > 1.4e-6
+
+
 def test_falling_step_mirrors_the_rising_one():
     rising = budget.settling_time(0.0, 0.2, 0.6, 1.6e6, two_pole(60.0))
     falling = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(60.0))

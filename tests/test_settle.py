@@ -57,6 +57,29 @@ def test_ringing_counts_the_last_excursion():
     assert measured < 1.1 * monotonic
 
 
+def test_overshoot_is_the_excursion_past_the_reference_in_the_step_direction():
+    time = np.linspace(0, 4e-6, 40001)
+    ringing = np.exp(-np.clip(time - 0.5e-6, 0, None) / TAU) * np.cos(2 * np.pi * 5e6 * (time - 0.5e-6))
+    rising = np.where(time < 0.5e-6, 0.2, 0.6 - STEP * ringing)
+    falling = np.where(time < 0.5e-6, 0.6, 0.2 + STEP * ringing)
+    omega = 2 * np.pi * 5e6
+    peak_time = (math.pi - math.atan(1 / (omega * TAU))) / omega  # where the ringing first turns back
+    first_peak = -STEP * math.exp(-peak_time / TAU) * math.cos(omega * peak_time)
+    assert settle.overshoot(time, rising, 0.5e-6, 4e-6, 0.6, 0.2) == pytest.approx(first_peak, rel=0.01)
+    assert settle.overshoot(time, falling, 0.5e-6, 4e-6, 0.2, 0.6) == pytest.approx(first_peak, rel=0.01)
+    monotonic = exponential(time, 0.5e-6, 0.2, 0.6)
+    assert settle.overshoot(time, monotonic, 0.5e-6, 4e-6, 0.6, 0.2) == 0.0
+
+
+def test_overshoots_are_reported_beside_the_settling_times(tmp_path):
+    time, voltage, windows = two_steps(100e-9, 50e-9)
+    write_run(tmp_path, time, voltage, windows)
+    figures = settle.measure(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(figures["settle_rise_ns"])
+    assert figures["overshoot_rise_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_fall_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_wrong_reference_sign_does_not_settle():
     time = np.linspace(0, 4e-6, 40001)
     voltage = exponential(time, 0.5e-6, 0.2, 0.6)
