@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("amux4", "amux_ota", "amux_switch")
-DRAWN = ("amux4 ", "amux_ota", "amux_switch")
+CONFIGS = ("amux4", "amux4_macro", "amux_esd", "amux_switch", "amux_keeper", "amux_ota", "amux_bias")
+LEAVES = ("amux_esd", "amux_switch", "amux_keeper", "amux_ota", "amux_bias")
 ITEM = re.compile(
     r"(?P<value>[-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?: (?P<unit>[^ (]+))? "
     r"\((?P<limit>[^)]+)\) at (?P<where>[^;]+)")
@@ -49,7 +49,9 @@ def read_config(name):
 
 
 def source(bench, config_kind):
-    """Where a row's figure comes from, by what its bench simulates."""
+    """Where a row's figure comes from, by what its bench simulates. Every cell is drawn,
+    so a bench that instances the top runs on the macro's flat extraction, and one that
+    instances leaves on their own extractions."""
     if config_kind == "analog":
         return "extracted layout"
     if bench is None:
@@ -57,9 +59,11 @@ def source(bench, config_kind):
     if "deck" not in bench:
         return {"model": "model", "logic": "RTL in Icarus", "flow": "routed layout"}.get(bench["name"], "script")
     deck = (ROOT / bench["deck"]).read_text()
-    instances = [line for line in deck.splitlines() if line.lower().startswith("x")]
-    if any(cell in line + " " for line in instances for cell in DRAWN):
-        return "extracted core"
+    cells = {line.split()[-1] for line in deck.splitlines() if line.lower().startswith("x")}
+    if "amux4" in cells:
+        return "extracted macro"
+    if cells & set(LEAVES):
+        return "extracted cells"
     return "schematic"
 
 
@@ -137,13 +141,14 @@ def results_rst(table, label):
 
 # AREA
 def areas(run, orfs_logs):
-    """Drawn cells from their LVS reports, and the routed controller from the flow."""
+    """Drawn cells and the macro from their LVS reports, and the routed controller from the flow."""
     table = {}
-    for cell in ("amux_ota", "amux_switch"):
-        report = json.loads((run / cell / "report.json").read_text())
+    report_path = run / "amux4_macro" / "report.json"
+    report = json.loads(report_path.read_text())
+    for cell in LEAVES + ("amux4",):
         key = f"{cell}.area_um2"
         if key not in report["figures"]:
-            raise DatasheetError(f"{run / cell / 'report.json'}: no {key}")
+            raise DatasheetError(f"{report_path}: no {key}")
         table[cell] = report["figures"][key]
     metrics_path = orfs_logs / "6_report.json"
     if not metrics_path.is_file():
@@ -154,9 +159,7 @@ def areas(run, orfs_logs):
     return table
 
 
-def areas_rst(table):
-    channels = 4
-    drawn = table["amux_ota"] + channels * table["amux_switch"] + table["amux_ctrl"]
+def areas_rst(table, size):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -164,20 +167,28 @@ def areas_rst(table):
         "   * - Part",
         "     - Area (um2)",
         "     - From",
-        "   * - amux_ota",
-        f"     - {table['amux_ota']:.0f}",
-        "     - bounding box of the drawn cell",
-        f"   * - amux_switch, {channels} channels",
-        f"     - {channels} x {table['amux_switch']:.1f}",
-        "     - bounding box of the drawn cell",
+        "   * - amux4, the whole macro",
+        f"     - {table['amux4']:.0f}",
+        f"     - bounding box of the drawn macro, {size[0]:.2f} x {size[1]:.2f} um",
+    ]
+    for cell in LEAVES:
+        lines += [f"   * - {cell}", f"     - {table[cell]:.1f}", "     - bounding box of the drawn cell"]
+    lines += [
         "   * - amux_ctrl",
         f"     - {table['amux_ctrl']:.0f}",
-        f"     - routed die, {table['amux_ctrl cells']:.0f} um2 of it in cells",
-        "   * - drawn parts together",
-        f"     - {drawn:.0f}",
-        "     - amux_esd, amux_keeper and amux_bias are not drawn",
+        f"     - routed die, {table['amux_ctrl cells']:.0f} um2 of it in cells, placed by the chip beside the macro",
     ]
     return "\n".join(lines) + "\n"
+
+
+def macro_size(lef):
+    """Width and height of the macro from the SIZE line of its LEF abstract."""
+    if not lef.is_file():
+        raise DatasheetError(f"{lef}: missing, run make layout")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text(), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{lef}: no SIZE line")
+    return float(match[1]), float(match[2])
 
 
 # PLOTS
@@ -294,7 +305,8 @@ def main(argv=None):
     try:
         table = rows(arguments.run)
         text = results_rst(table, arguments.label)
-        text += "\nArea, from the same run:\n\n" + areas_rst(areas(arguments.run, arguments.orfs))
+        size = macro_size(ROOT / "build/lef/amux4.lef")
+        text += "\nArea, from the same run:\n\n" + areas_rst(areas(arguments.run, arguments.orfs), size)
         (ROOT / "doc/datasheet_results.rst").write_text(text)
         for name, plot in PLOTS.items():
             figure = plot(arguments.run, arguments.label, pyplot.subplots)

@@ -29,8 +29,23 @@ def test_source_follows_the_deck(tmp_path):
     bias_only.write_text("bias alone\nxbias ibias vbp vbpc vbn vdd 0 amux_bias\n.end\n")
     chain = tmp_path / "chain.spice"
     chain.write_text("chain\nxdut ain0 ain1 ain2 ain3 sel0 sel1 sel2 sel3 ibias out vdd 0 amux4\n.end\n")
-    assert datasheet.source({"name": "bias", "deck": str(bias_only)}, "models") == "schematic"
-    assert datasheet.source({"name": "chain", "deck": str(chain)}, "models") == "extracted core"
-    assert datasheet.source({"name": "loop", "deck": "bench/loop.spice"}, "models") == "extracted core"
+    kit = tmp_path / "kit.spice"
+    kit.write_text("kit only\nxm1 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.end\n")
+    assert datasheet.source({"name": "bias", "deck": str(bias_only)}, "models") == "extracted cells"
+    assert datasheet.source({"name": "chain", "deck": str(chain)}, "models") == "extracted macro"
+    assert datasheet.source({"name": "kit", "deck": str(kit)}, "models") == "schematic"
+    assert datasheet.source({"name": "loop", "deck": "bench/loop.spice"}, "models") == "extracted cells"
+    assert datasheet.source({"name": "function", "deck": "bench/function.spice"}, "models") == "extracted macro"
     assert datasheet.source({"name": "switch_ron", "deck": "bench/switch_ron.spice"}, "analog") == "extracted layout"
     assert datasheet.source({"name": "model", "command": "python3 model/budget.py"}, "models") == "model"
+
+
+def test_macro_size_from_the_lef(tmp_path):
+    lef = tmp_path / "amux4.lef"
+    lef.write_text("MACRO amux4\n  CLASS BLOCK ;\n  SIZE 218.455 BY 166.485 ;\nEND amux4\n")
+    assert datasheet.macro_size(lef) == (218.455, 166.485)
+    lef.write_text("MACRO amux4\n  CLASS BLOCK ;\nEND amux4\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.macro_size(lef)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.macro_size(tmp_path / "missing.lef")
