@@ -65,10 +65,39 @@ The model's settling time is held against the transistor-level settling bench wi
 
 - Attempt 1: the buffer as a slewing integrator followed by one real pole, placed so that the loop crosses unity at the simulated GBW with the simulated phase margin. The model came out 7.1% under the transistors at tt, 5.9% under at ss_cold, 10.6% under at ss_hot (a miss), 3.9% under at ff_cold and 9.1% over at ff_hot. The simulated loop gain is not a two-pole one: above the crossover the second stage, the nulling zero and the load give a complex pair, so at ss_hot the closed loop has a slow real pole (3.6 MHz) that the two-pole fit puts elsewhere, and the simulated settling has a tail that the fit does not. Ideal bias lines in place of amux_bias gave the same step, so the bias was not the cause.
 - Attempt 2: the integrator is followed by a second-order section of natural frequency and Q, and the gain, frequency and Q are fitted to the simulated loop gain from a hundredth of the crossover to three times it (``fit_loop`` in ``model/budget.py``). The model is now 2.9% over at tt, 1.0% under at ss_cold, 1.6% over at ss_hot, 4.7% over at ff_cold and 2.0% over at ff_hot. The fitted Q is 0.84 at ss_hot and 0.6 V.
-- With the vbp reference of amux_bias five times too wide (the planted fault ``tests/faults/bias_mirror_ratio.patch``), the OTA runs at about a fifth of its current; the model still agrees with the transistors (-0.7% at ss_hot, 2673 ns against 2690 ns) and its own error row reads 9.8 mV there, of which 7.6 mV is settling.
+- With the vbp reference of amux_bias five times too wide (the first model-moving fault, a schematic patch), the OTA ran at about a fifth of its current; the model still agreed with the transistors (-0.7% at ss_hot, 2673 ns against 2690 ns) and its own error row read 9.8 mV there, of which 7.6 mV was settling.
+
+Model agreement on both directions
+----------------------------------
+
+Row model_agreement now takes the worse of the rising and the falling step. The attempts above had been held against the rising step alone, and on the falling step the same model is 11 to 18% slow: +16.6% at tt, +17.6% at ss_cold, +16.3% at ss_hot, +11.4% at ff_cold, but -10.4% at ff_hot. The probes of the macro's settling bench (tail, x, d and com of the extracted macro at tt and ff_hot) show why. On a falling input the pair's tail node, which sits a Vsg above the lower gate, drops about 0.35 V within 15 ns, and its charge leaves through the input device into the Miller capacitor: out falls 130 mV in the first 25 ns at tt, before the slew. On a rising input the tail follows the output instead. The figures below are from ``signoff sim signoff/amux4.toml model`` at the five corners on the macro's cells, each attempt evaluated on the block figures and the transistor settling of the same run.
+
+- Attempt 1 (kept): the tail node's capacitance, read at 100 MHz in bench ``model_ota`` (1.8 to 1.9 pF), and its drop between the operating points of the old and the new input give the integrator a step of C_t dV_t / C_c on a falling input, with C_c taken as the tail current over the measured slew rate. Rise and fall: +2.8% and -2.0% at tt, -1.0% and +2.1% at ss_cold, +1.7% and -0.8% at ss_hot, +4.8% and -8.5% at ff_cold, +2.0% and -24.7% at ff_hot. At ff_hot the transistors undershoot 22.3 mV after the falling slew and ring until 486 ns, where the model settles at 366 ns with 4 mV of undershoot. The probes show the mirror's gate node d starving during the falling slew (0.41 V down to 0.30 V) and recovering only after it, while the mirror gives x no current.
+- Attempt 2: the mirror's gate node as a state of its own in weak inversion (its capacitance read at 100 MHz in ``model_ota``, 2.3 to 2.4 pF, its slope from the mirror replica's gm/ID), with the loop fit divided by the mirror's pole-zero doublet at gm3/C_d so that the small-signal loop is not counted twice. The fitted Q rose to 1.4 to 3.6 and the model rang: +20.5% and +4.7% at tt, +57.5% and +138.8% at ss_cold, +16.6% and +11.1% at ss_hot, +26.7% and -0.4% at ff_cold, +2.3% and -18.4% at ff_hot.
+- Attempt 3: the same mirror state over the loop as fitted, without the doublet. The mirror's lag is then counted twice in small signal: +12.0% and +7.7% at tt, +8.2% and -14.7% at ss_cold, +7.1% and +11.1% at ss_hot, +17.8% and +3.9% at ff_cold, +45.1% and +8.8% at ff_hot.
+
+The row stays unmet, with attempt 1's -24.7% (ff_hot, falling) as its best figure, and is listed in ``signoff/pending``. A model of the first stage from its own block figures, in place of a fitted loop, would be the next step. The model's error at 2 us (row model_error) is not affected, since every step has settled by then.
+
+- The starved-tail fault below made the loop fit degenerate (Q of 1e-5, a fast mode 1e17 times quicker than the slow one), and the step response then ran for hours under the solver's step limit. A second-order section whose fast mode is ten thousand times quicker than its slow one is now taken as its slow mode alone.
+
+The whole macro
+---------------
+
+- The first LVS of the drawn macro found out cut from the OTA's output: the port label stood 0.9 um beyond the end of the output wire, on the vss ring's metal3, where there is no metal4. The wire now runs to the macro's edge.
+- The same LVS found the slices' vdd apart from the port: one via3 of the port's stack was never drawn, because its centre lay off the 5 nm grid and the rounded box came out 0.315 um wide, which the kit's via procedure refuses with only a message. The stack procedure now snaps its centre to the grid, and ``make layout`` fails on that message.
+- A pad drawn over a via can replace it, so the stack procedure paints its metal pads before its vias.
+- amux_keeper's nfet rings first had metal1 on two sides that meet, and their contact rows clashed at the corner (mcon.2, ct.2). The rings have metal1 on one side only.
+- amux_esd's outer source stripes came within 0.05 um of the gate strap (m1.2). The strap now spans from the first to the last source stripe, which merge into it.
+- amux_bias's first 1 um rails over the ring centre line shorted every drain stripe to a rail, so every port came out on the substrate net in LVS. The rails are 0.85 um wide with the ring line at 0.6 um, which also clears R1's end contacts from vss (met1.2).
+- amux_bias's configuration loads the bias with the OTA, and first listed the OTA as a schematic only. signoff will not sign off a row whose bench instances an undrawn cell, so the OTA is listed drawn there too.
+- On the extracted amux_bias the least bias margin at ss_cold is 56.5 mV against 74.7 mV on the schematic, and the limiting device moves from M6 to M3. vbn is 14 mV higher and ibias 25 mV higher, most likely from R1's second pair of end contacts (it is folded in two) and the narrower mirror fingers; the two were not separated.
+- The planted circuit faults patched the schematics only. Once every cell is simulated from its layout, the clamp fault left pin_leakage unchanged. Each circuit fault is now a slip made in the schematic and the layout alike. A first choice, both clamps at the kit's minimum length, broke amux_esd's drawn geometry and its extraction, so it tested nothing; the clamps drawn four times as wide read 42.8 nA at ff_hot and fail pin_leakage. The OTA tail with two fingers in place of ten reads 7.34 mV on model_error at ss_hot.
+- The macro's off-isolation can't be failed by a plausible wiring slip. A coupling from the off pin to com needs about 45 fF to reach -60 dB at ss_hot (20 fF gave -67 dB), and to the OTA's x, d or nz nodes about 14 fF (10 fF gave -63 to -64 dB), about 30 times the 1.6 fF that each pin has to com in the drawn macro (figures from the isolation bench at ss_hot with a capacitor added between the nets of the extracted macro). The planted layout fault is therefore a via slip: the pin wire's via lands on the switch's com track, one track above its in track. The isolation row reads -12 dB with it, and LVS and DRC fail as well.
 
 Benches and tools
 -----------------
+
+- The loop bench drove inp through 1 kOhm. It now feeds it through the on channel's source, amux_esd and amux_switch, the three off channels and the keeper, with the macro's own com wiring of 18.4 fF (the com net's capacitance in the macro's extraction less that of the cells on it). The phase margin at ff_hot went from 60.3 to 59.8 degrees.
 
 - Bench ``margins`` read the pair and tail by device name, which an extracted OTA renumbers. It now takes Vsd from the labelled nets and Vdsat from replica devices in the bench. On the schematic both gave the same figures to 0.01 mV at ff_hot.
 - The dead-time bench loaded com with a 1 pF MIM in place of the buffer. It now has the buffer itself, so the printed charge-injection pedestal on com is the one the buffer sees.
@@ -88,3 +117,4 @@ Run time
 - The first whole ``signoff run signoff/amux4.toml`` on 8 cores took 42 s for the specification rows (600 mismatch operating points of the DC error included) and 2 s for the planted fault, as signoff printed them.
 - With amux_ota and amux_switch drawn and extracted, ``bash .ci/run`` on a clean clone with an empty HOME took 1 min 43 s on 8 cores (2026-12-25). signoff printed 78 s for the specification rows of ``signoff/amux4.toml`` and 2 s for its fault, and under 25 s for each drawn cell's configuration, with DRC, LVS, extraction and the layout fault.
 - With the model, the controller's benches and its OpenROAD flow added, ``bash .ci/run`` on a clean clone of commit 636f39f with an empty HOME took 5 min 14 s on 8 cores (2026-12-25). signoff printed 182 s for the specification rows of ``signoff/amux4.toml`` and 99 s for its three faults.
+- With every cell and the macro drawn, and every row of ``signoff/amux4.toml`` on the macro's extraction, ``bash .ci/run`` on a clean clone of commit 79bf35c with an empty HOME took 14 min 19 s on 8 cores (2026-12-25). signoff printed 458 s for the specification rows of ``signoff/amux4.toml`` and 298 s for its three faults, which rebuild the netlists and layouts, and under 60 s for each of the six configurations of kind analog, the macro's with its LEF and layout fault.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, again later from the plan and the specification alone, and a third time once the first cut had been run at the corners and at crossings. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
+The plan was reviewed before any circuit existed, again later from the plan and the specification alone, a third time once the first cut had been run at the corners and at crossings, and a fourth time once the specification was built and signed off. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
 
 Findings of the first review
 ----------------------------
@@ -135,7 +135,7 @@ Cases of the review of the first cut
      - The model reads its parameters from the circuit, so a circuit fault moves model and transistors together and can't fail the agreement row.
      - Serious
      - The model also prints its own total error at 2 us, with a row of the project's own, and the model-moving fault aims at that row.
-     - Row ``model_error`` of bench ``model`` (the model's total error 2 us after a switch, worst over the signal range, at most 5 mV at every corner), and the planted fault ``tests/faults/bias_mirror_ratio.patch``, which makes the vbp reference of amux_bias five times too wide and must fail that row. On its own, ``signoff sim signoff/amux4.toml model --corner ss_hot`` with the fault applied read 9.8 mV, with the agreement row still met.
+     - Row ``model_error`` of bench ``model`` (the model's total error 2 us after a switch, worst over the signal range, at most 5 mV at every corner), and the planted fault ``tests/faults/ota_tail_two_fingers.patch``, which enters and draws the OTA tail with two fingers where ten are meant and must fail that row. On its own, ``signoff sim signoff/amux4.toml model --corner ss_hot`` on a copy with the fault applied read 7.34 mV. (The first such fault made the vbp reference of amux_bias five times too wide in the schematic alone, which stopped working once the bias was simulated from its layout.)
    * - V6
      - The settling budget used 1.8 V/us of slew where 10 uA into 3.5 pF gives 2.8 V/us.
      - Minor
@@ -161,3 +161,46 @@ Cases of the review of the first cut
      - Minor
      - Each block's shortest bench runs once at the crossings.
      - ``make crossings``, recorded in ``doc/crossings.rst``.
+
+Findings of the review of the built specification
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model agreed within 10% on the rising step alone. On the falling step it was 11 to 18% slow, because the pair's tail node drops with a falling input and pushes its charge into the Miller capacitor, which the model did not have.
+     - Serious
+     - Row model_agreement takes the worse of both directions. The model gives the integrator the tail node's charge on a falling step, from the tail capacitance and operating points of its block bench. Three attempts are recorded in the design notes. The falling step now agrees within 8.5% at four corners, but at ff_hot the transistors ring after the slew and the model is 24.7% fast.
+     - Row ``model_agreement`` at every corner, printed as the worse of rise and fall. Unmet, and listed in ``signoff/pending`` with its best figure.
+   * - W2
+     - The IP had no whole layout: amux_esd, amux_keeper and amux_bias were schematics, the wiring between cells was an estimate (the 2 fF from each pin wire to com alone set the off-isolation), and no area, GDS or LEF of the whole existed. amux_switch's vdd rail stopped short of its M3 ring's via, so that ring reached vdd through the n-well alone.
+     - Serious
+     - The three cells and the top are drawn in Magic Tcl, the top's netlist loses its estimates, and every bench that instances the top runs on the macro's flat extraction. The switch's rail now starts at the ring.
+     - Configurations ``signoff/amux_esd.toml``, ``amux_keeper.toml``, ``amux_bias.toml`` and ``amux4_macro.toml`` (the top, with its LEF and the layout fault ``tests/faults/top_pin_via_on_com.patch``), and ``signoff/amux4.toml`` with the top listed with its layout. The LEF check of the macro passes with the switch inside it.
+   * - W3
+     - The DC error rests on the combined models' pfet_01v8 threshold mismatch (5.856 mV um), while the kit's binned model files give 7.356 mV um at L of 0.5 um or less.
+     - Minor
+     - One run of the DC error with the larger constant, outside CI, stated in the datasheet beside the signed-off figure.
+     - ``make sensitivity`` (``sensitivity/pfet_mismatch.toml``): -2.81 mV at ff_cold and 0.6 V, against -2.46 mV signed off.
+   * - W4
+     - The datasheet and README said that com sits at vss with every select low, that channel 0 is selected at the second edge after reset, and nothing of the overshoot, the kick into the new pin or a user's all-low select gap, which runs contradict.
+     - Minor
+     - Each statement is corrected to what the runs show, with the run named.
+     - Benches ``idle`` (com in the ramp), ``startup`` (out while the bias starts), ``settling`` (overshoot and pin kick), ``select_gap`` (not in CI) and ``make logic`` (the reset release), as the datasheet names them.
+   * - W5
+     - Nothing quiet separated the input pair from the second stage, the capacitors and the switch drivers.
+     - Minor
+     - The macro draws a closed vss p-tap ring around the OTA with an n-tap ring at vdd inside it, and keeps the slices, the select bus and vbn on the far side of the com spine, which has vss lines on both sides.
+     - DRC and LVS of ``signoff/amux4_macro.toml``.
+   * - W6
+     - The model's leakage term was the off pin's current times the on path, not the currents that flow in the on path.
+     - Minor
+     - Bench ``model_switch`` measures, at each input, the current into the on channel's clamps and the current that flows on through its switch into com (off switches and keeper), with the off channels at the far end of the range, and the term adds each times its own path. The pedestal is now counted once, as its own share of the response.
+     - Bench ``model``, terms ``leakage_mv`` and ``injection_mv``, and the model's tests.

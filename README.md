@@ -32,51 +32,56 @@ The channel controller amux_ctrl (`rtl/amux_ctrl.sv`) sits beside the analog cor
 | sel[3:0] | out | one-hot select, registered, all low in reset |
 | ready | out | high once 100 clock cycles (2 us at 50 MHz) have run on the channel of the last accepted request |
 
-ready falls at the edge that accepts a request, and a request during settling restarts the count on the new channel. After reset sel holds channel 0, but ready stays low until the first accepted request. rst_n must stay low until the supply and the 10 uA bench current have both been on for 5 us, because ready counts clock cycles and can't see the bias.
+ready falls at the edge that accepts a request, and a request during settling restarts the count on the new channel. After reset sel selects channel 0 at the third rising edge of clk after rst_n rises, but ready stays low until the first accepted request. rst_n must stay low until the supply and the 10 uA bench current have both been on for 5 us, because ready counts clock cycles and can't see the bias.
 
-With all selects low, a keeper holds the common node at vss, so the output sits near 0 V and the off switches never see the supply ramp coupled onto com. Any select turns the keeper off within a gate delay, well before its switch closes. Two selects high at once short the two sources through the two switches and the ESD resistors, which harms nothing but gives no useful output.
+With all selects low, a keeper holds the common node at vss, so the output sits near 0 V and the off switches never see the supply ramp coupled onto com. Any select turns the keeper off within a gate delay, well before its switch closes. Early in the supply ramp the pins, driven before the supply, lift com through the pfet switches to about 0.5 V for the first 0.6 to 0.9 us, which the keeper can't prevent. Two selects high at once short the two sources through the two switches and the ESD resistors, which harms nothing but gives no useful output.
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| amux_esd | `xschem/amux_esd.sch` | res_high_po series resistor, gate-grounded nfet_01v8 and gate-tied pfet_01v8 clamps |
+| amux_esd | `xschem/amux_esd.sch`, drawn in `layout/amux_esd.tcl` | res_high_po series resistor, gate-grounded nfet_01v8 and gate-tied pfet_01v8 clamps, each in its own closed tap ring |
 | amux_switch | `xschem/amux_switch.sch`, drawn in `layout/amux_switch.tcl` | transmission gate and its break-before-make driver, with a starved delay from vbn |
-| amux_keeper | `xschem/amux_keeper.sch`, typed out by `xschem/write_keeper.py` | NOR of the four selects driving a weak nfet from com to vss |
+| amux_keeper | `xschem/amux_keeper.sch`, typed out by `xschem/write_keeper.py`, drawn in `layout/amux_keeper.tcl` | NOR of the four selects driving a weak nfet from com to vss |
 | amux_ota | `xschem/amux_ota.sch`, drawn in `layout/amux_ota.tcl` | PMOS pair with its well on the common source, NMOS mirror, nfet_01v8 second stage with a cascoded PMOS load, cap_mim_m3_1 Miller capacitor with a res_high_po nulling resistor |
 | amux_bias | `xschem/amux_bias.sch`, drawn in `layout/amux_bias.tcl` | low-voltage cascode mirrors for vbp, vbpc and vbn, with the NMOS cascode gate taken from the ibias path |
-| amux4 | `netlist/amux4.spice` | hand-written top level with the wire-load and coupling estimates between cells |
+| amux4 | `netlist/amux4.spice`, drawn in `layout/amux4.tcl` | hand-written top level, the LVS source of the drawn macro |
 | amux_ctrl | `rtl/amux_ctrl.sv`, routed by `flow/` | channel controller in SystemVerilog, run in the function bench through d_cosim (Icarus) and routed by the stock OpenROAD flow for sky130hd at 50 MHz |
 
-amux_ota and amux_switch are drawn as Magic Tcl scripts that place the kit's device generators and paint the wiring. The OTA's input pair is a common-centroid array of two-finger units (ABBA over BAAB) with dummies at the row ends, and its mirror is interdigitated with dummies. Both drawn cells are simulated from their extracted layout, with capacitance only, and their schematics carry no wire-load capacitors.
+Every analog cell and the top are Magic Tcl scripts that place the kit's device generators and paint the wiring. The OTA's input pair is a common-centroid array of two-finger units (ABBA over BAAB) with dummies at the row ends, and its mirror and the bias's NMOS mirrors are interdigitated with dummies. The clamps of amux_esd are rows of alike fingers with no drain ballast, in separate p-tap and n-tap rings.
+
+The macro is 218.46 by 166.49 um. Four identical slices (pin, amux_esd, the select bus, amux_switch) are stacked on the west, com runs as a metal3 spine east of them with vss lines on both sides, the keeper sits at the spine's south end, and amux_ota lies east of the spine inside a closed n-tap ring at vdd and a p-tap ring at vss, with amux_bias below it. A vss ring outside a vdd ring runs round the macro. ain0 to ain3 leave on the west edge, sel0 to sel3 and ibias on the south edge, out on the east edge and vdd on the north edge. `make layout` writes the GDS and a LEF abstract into `build/`.
+
+![amux4](doc/plots/amux4.png)
 
 | Drawn cell | Area | Own row, from the extracted cell alone | Figure | Worst at |
 |---|---|---|---|---|
+| amux4 (the macro) | 36369 um2 | off-isolation, adjacent channel, 1 MHz, at most -60 dB | -89.7 dB | ss_hot |
 | amux_ota | 12362 um2 | phase margin in unity gain with 2 pF, at least 55 deg | 60.0 deg | ff_hot |
-| amux_switch | 272.27 um2 | on-resistance at 0.6 V, at most 3 kOhm | 2411 Ohm | ss_hot |
+| amux_esd | 1277 um2 | pad leakage, 0.2 to 0.6 V, at most 24 nA | 10.6 nA | ff_hot |
+| amux_bias | 1266 um2 | least Vds above Vdsat of every bias device, at least 0 mV | 56.5 mV | ss_cold |
+| amux_switch | 273 um2 | on-resistance at 0.6 V, at most 3 kOhm | 2411 Ohm | ss_hot |
+| amux_keeper | 89 um2 | select edge until the keeper is off, at most 20 ns | 0.59 ns | ss_cold |
 
-amux_ctrl, routed by the OpenROAD flow, takes a 6400 um2 die, 857 um2 of it in cells. The drawn parts together (amux_ota, four amux_switch and amux_ctrl) take 19851 um2. amux_esd, amux_keeper, amux_bias and the top level are not drawn, so the area of the whole IP is not known yet.
-
-![amux_ota](doc/plots/amux_ota.png)
-![amux_switch](doc/plots/amux_switch.png)
+amux_ctrl, routed by the OpenROAD flow, takes a 6400 um2 die, 857 um2 of it in cells, and is placed by the chip's own digital flow beside the macro.
 
 The OTA is sized by the inversion coefficient with self-loading (Enz, Design and Optimization of the Common-source Gain Stage, sections 5 and 6). `model/sizing.py` fits the slope factor, the sheet specific current, lambda and the drain capacitance per width to ngspice operating points of the kit at each corner, and prints the Theta optimum of the second stage, the xi optimum of the input pair and the nulling resistor. The comment beside each device names the optimum or the floor that sets it.
 
 ## Results
 
-Every row holds at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). "Extracted core" means that amux_ota and amux_switch were simulated from their extracted layout and amux_esd, amux_keeper and amux_bias from their schematics with junction areas, with the wire-load estimates of the top level. signoff labels such rows "on the schematic", because not every cell in them is drawn.
+Every row holds at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) but one, the model's agreement, which is unmet and listed in `signoff/pending`. "Extracted macro" means the flat extraction of the whole drawn macro, cells and wiring, with capacitance only. "Extracted cells" means a bench of cells alone (the OTA with the bias, or one channel's protection and switch), each from its own extraction.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| DC error, \|mean\| + 3 sigma of 40 samples, 0.2 to 0.6 V | 5 mV (stretch 3 mV) | 2.71 mV | ff_cold, 0.6 V | extracted core |
-| Settling to 1 mV after a 0.2 V to 0.6 V channel switch | 2000 ns (stretch 1000 ns) | 553 ns | ss_cold | extracted core |
-| Phase margin with 2 pF | at least 55 deg | 60.3 deg | ff_hot | extracted core |
-| Off-isolation, adjacent channel, 1 MHz | -60 dB or better | -83.4 dB | ss_hot | extracted core |
-| Off-channel pin leakage, 0.2 to 0.6 V | 30 nA at ff_hot | 10.6 nA | ff_hot | extracted core |
-| Input-referred noise at 100 kHz and 125 C, estimated from .noise | 50 nV/rtHz | 36.0 nV/rtHz | ss corners | extracted core |
-| Supply current with bias | 150 uA at tt | 68.9 uA | tt | extracted core |
-| Function, worst error 2 us after each switch | 5 mV | 0.27 mV (0.16 mV at tt) | ff_hot | extracted core |
-| Model agreement on settling time, model against transistors | within 10% | +4.7% | ff_cold | model against extracted core |
+| DC error, \|mean\| + 3 sigma of 40 samples, 0.2 to 0.6 V | 5 mV (stretch 3 mV) | 2.46 mV | ff_cold, 0.6 V | extracted macro |
+| Settling to 1 mV after a 0.2 V to 0.6 V channel switch | 2000 ns (stretch 1000 ns) | 533 ns | ss_cold | extracted macro |
+| Phase margin with 2 pF, fed through the on channel | at least 55 deg | 59.8 deg | ff_hot | extracted cells |
+| Off-isolation, adjacent channel, 1 MHz | -60 dB or better | -89.7 dB | ss_hot | extracted macro |
+| Off-channel pin leakage, 0.2 to 0.6 V | 30 nA at ff_hot | 10.6 nA | ff_hot | extracted cells |
+| Input-referred noise at 100 kHz and 125 C, estimated from .noise | 50 nV/rtHz | 35.9 nV/rtHz | ss corners | extracted macro |
+| Supply current with bias | 150 uA at tt | 68.8 uA | tt | extracted macro |
+| Function, worst error 2 us after each switch | 5 mV | 0.28 mV (0.16 mV at tt) | ff_hot | extracted macro |
+| Model agreement on settling time, worse of both step directions | within 10% | -24.7% (unmet) | ff_hot, falling step | model against extracted macro |
 | Controller bench, failed checks | 0 | 0 | no corner (Icarus) | RTL |
 | Controller reset test, outputs unknown after reset with inputs at X | 0 | 0 | no corner (Icarus) | RTL |
 | Controller setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 ns | 9.99 ns | fast | routed layout (OpenROAD flow) |
@@ -87,26 +92,28 @@ The design review added rows of its own, which hold at every corner:
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| Input pair Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 115 mV | ff_hot, 0.2 V | extracted core |
-| Tail Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 110 mV | ss_cold, 0.6 V | extracted core |
-| Systematic offset, 0.2 to 0.6 V | 0.5 mV | 0.26 mV | ff_hot, 0.6 V | extracted core |
-| Least bias device Vds above Vdsat | at least 0 mV | 74.6 mV | ss_cold | extracted core |
-| ibias pin voltage | 1.2 V | 1.05 V | ss_cold | extracted core |
-| Error after a slow start-up, bench current after the supply | 5 mV | 0.22 mV | ff_hot | extracted core |
-| Break-before-make dead time | at least 20 ns | 46.3 ns | ff_hot | extracted core |
-| Headroom from the highest com to vdd, supply ramp with every select low | at least 0 mV | 1042 mV | ss_cold | extracted core |
-| Settling of the first selection after idle, 0.6 V channel | 2000 ns | 826 ns | ss_cold | extracted core |
-| Start-up time, bench current's edge until the buffer is within 1 mV | 5 us | 2.45 us | ss_cold | extracted core |
-| Buffer error at the instant that amux_ctrl raises ready | 1 mV | 0.27 mV | ff_hot | extracted core |
+| Input pair Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 115 mV | ff_hot, 0.2 V | extracted cells |
+| Tail Vsd above Vdsat, 0.2 and 0.6 V | at least 0 mV | 110 mV | ss_cold, 0.6 V | extracted cells |
+| Systematic offset, 0.2 to 0.6 V | 0.5 mV | 0.26 mV | ff_hot, 0.6 V | extracted cells |
+| Least bias device Vds above Vdsat | at least 0 mV | 56.5 mV | ss_cold | extracted cells |
+| ibias pin voltage | 1.2 V | 1.07 V | ss_cold | extracted cells |
+| Error after a slow start-up, bench current after the supply | 5 mV | 0.22 mV | ff_hot | extracted cells |
+| Break-before-make dead time | at least 20 ns | 42.1 ns | ff_hot | extracted cells |
+| Headroom from the highest com to vdd, supply ramp with every select low | at least 0 mV | 1039 mV | ss_cold | extracted macro |
+| Settling of the first selection after idle, 0.6 V channel | 2000 ns | 808 ns | ss_cold | extracted macro |
+| Start-up time, bench current's edge until the buffer is within 1 mV | 5 us | 2.56 us | ss_cold | extracted cells |
+| Buffer error at the instant that amux_ctrl raises ready | 1 mV | 0.28 mV | ff_hot | extracted macro |
 | Error-budget model's total error 2 us after a switch, 0.2 to 0.6 V | 5 mV | 2.42 mV | ff_cold, 0.6 V | model |
 
-The dead-time bench also prints the charge-injection pedestal that an opening switch leaves on com with the buffer on it, -7.1 mV (ss_hot) to -11.0 mV (ff_cold).
+Every figure in these tables and in the table of drawn cells is from the run of `bash .ci/run` (which calls `make test`) at commit 79bf35c on a clean clone with an empty HOME on 2026-12-25. It took 14 min 19 s on 8 cores and ended SIGNOFF OPEN for `signoff/amux4.toml`, with the model's agreement as its one open row, and SIGNOFF PASS for the macro and every drawn cell. signoff labels the function rows "on the schematic", because that bench drives the selects through kit standard-cell buffers, which stand for the chip's own drivers and come from the kit's SPICE netlist; the macro is simulated from its extraction there too. The controller's rows have no transistor corner: its benches run in Icarus, and the flow times the routed block at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The corner crossings, which CI does not run, are in `doc/crossings.rst`; they were run on the schematics before the layout phase and not again. The model's error terms over the whole signal range at every corner are in the datasheet.
 
-Every figure in these tables and in the table of drawn cells is from the run of `bash .ci/run` (which calls `make test`) at commit 636f39f on a clean clone on 2026-12-25, which ended SIGNOFF PASS for all three configurations. "Model against extracted core" compares the model's settling time with the transistors' settling bench at the same corner. The controller's rows have no transistor corner: its benches run in Icarus, and the flow times the routed block at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The corner crossings, which CI does not run, are in `doc/crossings.rst`, and the model's error terms over the whole signal range at every corner are in the datasheet.
+The model agrees with the transistors within 4.8% on the rising step at every corner and within 8.5% on the falling step at four corners. At ff_hot the transistors undershoot 22.4 mV after the falling slew and ring until 487 ns, where the model settles at 366 ns. Three attempts to model that recovery are recorded in `doc/design_notes.rst`, and the row stays open with its best figure.
 
-The datasheet, `doc/datasheet.rst`, has every row with its source, the ports, the areas, the start-up and reset rule, the usable input range and the behaviour with every select low, two selects high, no bench current and the supply off, with plots from the same CI run.
+With the pfet_01v8 threshold mismatch at the kit's binned short-channel constant (7.356 mV um against the combined models' 5.856), the DC error reads 2.81 mV (ff_cold, 0.6 V) against the 2.46 mV signed off (`make sensitivity`, outside CI).
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds one item: the whole IP has no layout, because amux_esd, amux_keeper, amux_bias and the top level are not drawn, so its area is not known.
+The datasheet, `doc/datasheet.rst`, has every row with its source, the ports, the macro and its pins, the areas, the start-up and reset rule, the usable input range, the overshoot and the kick into the new pin at a switch, and the behaviour with every select low, a select gap, two selects high, no bench current and the supply off, with plots from the same CI run.
+
+Rows that are not met yet are listed in `signoff/pending`, which CI prints. It holds one row, the model's agreement.
 
 ## Using it
 
@@ -117,29 +124,31 @@ make function   # netlists the schematics, draws the layouts and runs the whole-
 make layout     # draws amux_ota, amux_switch and amux_bias into build/layout
 make test       # pytest, then signoff run on every configuration in signoff/, then prints signoff/pending
 make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.rst (not in CI)
-make plots      # the PNG of each drawn cell in doc/plots
+make plots      # the PNG of each drawn cell and of the macro in doc/plots
 make logic      # the controller's self-checking bench and reset test in Icarus
 make flow       # the controller through the OpenROAD flow, with its slack at the slow and fast corners
 make budget     # the model's error terms over the signal range at every corner, into doc/budget.rst (not in CI)
+make sensitivity  # the DC error with the kit's binned pfet_01v8 mismatch constant (not in CI)
 make datasheet RUN="..."  # the datasheet's results table and plots from the last signoff run, named RUN
 ```
 
 `make function`, `make test` and `make budget` do their own set-up. `make sizing` prints the sizing tables.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. signoff/amux4.toml, signoff/amux_ota.toml and signoff/amux_switch.toml all end SIGNOFF PASS.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/amux4.toml` (every row of the specification, on the macro) ends SIGNOFF OPEN on the model's agreement. `signoff/amux4_macro.toml` (the macro with its LEF) and the configurations of amux_esd, amux_switch, amux_keeper, amux_ota and amux_bias each end SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
-| `layout/` | Magic Tcl scripts of the drawn cells |
+| `layout/` | Magic Tcl scripts of the drawn cells and the macro |
 | `netlist/` | top level |
 | `bench/` | ngspice testbenches, one per row, the model's block benches, the bench conditions (`conditions.spice`), the settling measurement, and the controller's Icarus benches with their runner |
 | `rtl/` | the channel controller amux_ctrl |
 | `flow/` | the controller's OpenROAD flow settings, its 50 MHz constraints and the script that runs it |
 | `model/` | sizing script, and the error-budget model with the readers of its block benches |
 | `signoff/` | sign-off configurations, the specification's limits and the pending list |
+| `sensitivity/` | the DC error run with the kit's binned pfet_01v8 mismatch constant |
 | `crossings/` | configuration and report script of the corner crossings |
 | `tests/` | pytest tests, and planted faults under `tests/faults/` |
-| `doc/` | datasheet with its plots and their script, design review, design notes, corner crossings, cell plots and their script |
+| `doc/` | datasheet with its plots and their script, design review, design notes, corner crossings, cell and macro plots and their script |
