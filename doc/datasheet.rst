@@ -175,7 +175,7 @@ Magnitudes of the first four add, and the two random terms add in power. Offset 
 
 The model's settling time is held against the transistors' by row model_agreement, as the worse of the rising and the falling 0.4 V step. It agrees within 4.8% on the rising step at every corner and within 8.5% on the falling step at four corners, but at ff_hot the transistors undershoot 22.4 mV after the falling slew and ring until 487 ns, where the model settles at 366 ns (-24.7%). Three attempts to model that recovery are recorded in the design notes, and the row stands unmet in ``signoff/pending``.
 
-The table gives every term at each corner and input from 0.2 V to 0.6 V in steps of 50 mV, for the switch from whichever end of the range leaves more behind (column previous_v). It was made by ``make budget`` on 2026-12-25 with the model, block benches and macro of commit 79bf35c. All figures are in mV.
+The table gives every term at each corner and input from 0.2 V to 0.6 V in steps of 50 mV, for the switch from whichever end of the range leaves more behind (column previous_v). It was made by ``make budget`` on 2026-12-25 with the model, block benches and macro of commit 79bf35c; the target stopped after its last corner, because the open agreement row made ``signoff sim`` exit 1 at ff_hot, so its table step was run by hand from the same records (the target now checks each corner's record instead). All figures are in mV.
 
 .. include:: budget.rst
 

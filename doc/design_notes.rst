@@ -97,6 +97,7 @@ The whole macro
 Benches and tools
 -----------------
 
+- ``make budget`` stopped after its last corner, because ``signoff sim`` exits 1 on any missed row and the agreement row is open at ff_hot, although the model had written every record. The target now checks each corner's record.
 - The loop bench drove inp through 1 kOhm. It now feeds it through the on channel's source, amux_esd and amux_switch, the three off channels and the keeper, with the macro's own com wiring of 18.4 fF (the com net's capacitance in the macro's extraction less that of the cells on it). The phase margin at ff_hot went from 60.3 to 59.8 degrees. The other benches that instance leaves keep their 1 kOhm source: margins, offset and bias are operating points, where the pair's gate draws no current and the on path drops nothing, bench startup ramps over 100 us, and bbm and leakage already run through amux_esd and amux_switch.
 
 - Bench ``margins`` read the pair and tail by device name, which an extracted OTA renumbers. It now takes Vsd from the labelled nets and Vdsat from replica devices in the bench. On the schematic both gave the same figures to 0.01 mV at ff_hot.
