@@ -293,8 +293,7 @@ def switch_step(figures, old, new):
     kick = tail_kick(positive(figures, "tail_pf") * 1e-12, positive(figures, f"tail_{label(old)}_v"),
                      positive(figures, f"tail_{label(new)}_v"),
                      2 * positive(figures, f"id_pair_{label(new)}_ua") * 1e-6, slew)
-    return {"delay": delay, "pedestal": pedestal, "start": old + pedestal, "slew": slew,
-            "capacitance": capacitance, "resistance": resistance,
+    return {"delay": delay, "start": old + pedestal, "slew": slew,
             "time_constant": resistance * capacitance, "kick": kick}
 
 
