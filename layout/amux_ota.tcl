@@ -19,8 +19,8 @@ set load_nf 10
 set cascode_w 30             ;# M8
 set cascode_l 1
 set cascode_nf 5
-set nulling_l 24             ;# R1
-set miller_side 27           ;# C1
+set nulling_l 32             ;# R1
+set miller_side 30           ;# C1
 set miller_units 3
 
 # FLOOR PLAN (um)

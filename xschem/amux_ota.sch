@@ -105,19 +105,20 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l32 lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=R1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 T {nulling resistor at the 1.41 um drawn width.
 Long enough to put the zero of Cc, Cgd and Cm
-of M6 in the left half plane at every corner,
-where it adds phase at ff_hot} 260 -560 0 0 0.2 0.2 {}
+of M6 in the left half plane at every corner.
+Longer adds phase at ff_hot, at the cost of
+a slower tail in settling at ss_cold} 260 -560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -280 0 0 {name=l33 lab=x}
 C {devices/lab_pin.sym} 400 -220 0 0 {name=l34 lab=nz}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l35 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=3 spiceprefix=X}
-T {Cc 4.4 pF as three MIM units of 30 um or less.
-Phase margin at ff_hot with the doubled second stage
-sets it, at the cost of GBW at ss_hot} 260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {Cc 5.4 pF as three MIM units at the largest
+drawn side. Phase margin at ff_hot sets it, at the
+cost of slew and of GBW at ss_hot} 260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l36 lab=nz}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l37 lab=out}
 
