@@ -34,11 +34,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # LAYOUT
 # Generated subcells are named by a hash of their parameters and shared between
-# cells, so every cell is drawn into one folder, one Magic run at a time.
+# cells, so every cell is drawn into one folder, one Magic run at a time. Every
+# script sources the shared drawing helpers in layout/draw.tcl.
 layout: $(LAYOUTS)
 
 .NOTPARALLEL: layout
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 		&& test -s $*.gds && test -s $*.mag && ! grep -q "must be at least" $*.log \

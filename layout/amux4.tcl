@@ -16,55 +16,10 @@ set ota_ring 2.0            ;# OTA bbox to the n-tap ring centre line
 set ota_tap 4.0             ;# OTA bbox to the p-tap ring centre line
 set bias_gap 3.0            ;# p-tap ring to amux_bias
 set pin_lift 0.6            ;# pin wire above its switch
+set wire 0.4                ;# metal3 and metal4 signal wires
 
 # HELPERS
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc hwire {layer x0 x1 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# A via stack from metal level from to level to, with pads on metal3 and metal4
-# for their minimum area.
-# The centre is snapped to the grid, so that each via keeps its full width, and
-# the pads go first, since paint laid over a via can replace it.
-proc stack {from to x y} {
-    set x [expr {round($x * 200.0) / 200.0}]
-    set y [expr {round($y * 200.0) / 200.0}]
-    foreach {level layer} {3 metal3 4 metal4} {
-        if {$from <= $level && $level <= $to} {
-            rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        }
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set half [dict get {1 0.13 2 0.14 3 0.16} $level]
-        box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-            [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-        sky130::via${level}_draw
-    }
-}
-
-proc pin {name layer x y index class use} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port $name make $index
-    port $name class $class
-    port $name use $use
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Reads a drawn leaf's bounding box and the centre of each port label.
 proc read_leaf {cell ports} {
@@ -91,8 +46,8 @@ proc place {cell name x y} {
     global leaf at
     set ox [expr {$x - $leaf($cell,x0)}]
     set oy [expr {$y - $leaf($cell,y0)}]
-    box values [um $ox] [um $oy] [um $ox] [um $oy]
-    getcell $cell child 0 0 parent [um $ox] [um $oy]
+    box values [microns $ox] [microns $oy] [microns $ox] [microns $oy]
+    getcell $cell child 0 0 parent [microns $ox] [microns $oy]
     identify $name
     select clear
     set at($name,x) $ox
@@ -109,24 +64,6 @@ proc px {name port} {
 proc py {name port} {
     global leaf at
     return [expr {$at($name,y) + $leaf($at($name,cell),$port,y)}]
-}
-
-# A tap ring of width 0.41 on its centre line, with contacts, local
-# interconnect, mcon and metal1 all round.
-proc tap_ring {kind x0 y0 x1 y1} {
-    set diff [dict get {n nsd p psd} $kind]
-    set contact [dict get {n nsc p psc} $kind]
-    foreach {layer half} [list $diff 0.205 $contact 0.085 locali 0.165 viali 0.085 metal1 0.17] {
-        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y0 + $half}]
-        rect $layer [expr {$x0 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x0 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
-    }
-    if {$kind eq "n"} {
-        foreach {a b c d} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
-            rect nwell [expr {$a - 0.45}] [expr {$b - 0.45}] [expr {$c + 0.45}] [expr {$d + 0.45}]
-        }
-    }
 }
 
 # LEAVES
@@ -189,13 +126,13 @@ proc ring {offset} {
     set x1 [expr {$width - $offset}]
     set y1 [expr {$height - $offset}]
     set inset [expr {$offset + $ring_w}]
-    rect metal4 $x0 $y0 $x1 $inset
-    rect metal4 $x0 [expr {$height - $inset}] $x1 $y1
-    rect metal3 $x0 $y0 $inset $y1
-    rect metal3 [expr {$width - $inset}] $y0 $x1 $y1
+    rectangle metal4 $x0 $y0 $x1 $inset
+    rectangle metal4 $x0 [expr {$height - $inset}] $x1 $y1
+    rectangle metal3 $x0 $y0 $inset $y1
+    rectangle metal3 [expr {$width - $inset}] $y0 $x1 $y1
     foreach x [list $x0 [expr {$width - $inset}]] {
         foreach y [list $y0 [expr {$height - $inset}]] {
-            rect via3 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $ring_w - 0.2}] [expr {$y + $ring_w - 0.2}]
+            rectangle via3 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $ring_w - 0.2}] [expr {$y + $ring_w - 0.2}]
         }
     }
 }
@@ -218,137 +155,135 @@ for {set k 0} {$k < 4} {incr k} {
 
     # pin from the west edge to the pad
     set y [py xesd$k pad]
-    hwire metal2 0 [px xesd$k pad] $y 0.3
+    horizontal_wire metal2 0 [px xesd$k pad] $y 0.3
     pin ain$k metal2 0.1 $y [expr {$k + 1}] input signal
 
     # pin wire over the switch into the transmission gate
     set y [py xesd$k core]
-    hwire metal2 [px xesd$k core] [expr {[px xsw$k in] + 0.2}] $y 0.3
-    stack 2 3 [px xsw$k in] $y
-    vwire metal3 [px xsw$k in] [py xsw$k in] $y
-    stack 2 3 [px xsw$k in] [py xsw$k in]
+    horizontal_wire metal2 [px xesd$k core] [expr {[px xsw$k in] + 0.2}] $y 0.3
+    via_stack 2 3 [px xsw$k in] $y
+    vertical_wire metal3 [px xsw$k in] [py xsw$k in] $y $wire
+    via_stack 2 3 [px xsw$k in] [py xsw$k in]
     label pin$k c metal2
 
     # select from its bus line, and vbn
     set x [px xsw$k sel]
     set jog [expr {[py xsw$k sel] - 1.2}]
-    vwire metal3 $x $jog [py xsw$k sel]
-    stack 2 3 $x $jog
-    hwire metal2 $bus(sel$k) $x $jog 0.3
-    stack 2 3 $bus(sel$k) $jog
+    vertical_wire metal3 $x $jog [py xsw$k sel] $wire
+    via_stack 2 3 $x $jog
+    horizontal_wire metal2 $bus(sel$k) $x $jog 0.3
+    via_stack 2 3 $bus(sel$k) $jog
     set top(sel$k) $jog
     set y [py xsw$k vbn]
-    hwire metal2 $bus(vbn) [px xsw$k vbn] $y 0.3
-    stack 2 3 $bus(vbn) $y
+    horizontal_wire metal2 $bus(vbn) [px xsw$k vbn] $y 0.3
+    via_stack 2 3 $bus(vbn) $y
     set top(vbn) $y
 
     # supplies: amux_esd's rails to the west rings, the switch's to its lines
     set y [py xesd$k vdd]
-    hwire metal1 $vdd_west [px xesd$k vdd] $y 0.5
-    stack 1 3 $vdd_west $y
+    horizontal_wire metal1 $vdd_west [px xesd$k vdd] $y 0.5
+    via_stack 1 3 $vdd_west $y
     set y [py xesd$k vss]
-    hwire metal1 $vss_west [px xesd$k vss] $y 0.5
-    stack 1 3 $vss_west $y
+    horizontal_wire metal1 $vss_west [px xesd$k vss] $y 0.5
+    via_stack 1 3 $vss_west $y
     foreach net {vdd vss} {
         set y [py xsw$k $net]
-        hwire metal2 [px xsw$k $net] $line($net) $y 0.26
-        stack 2 3 $line($net) $y
+        horizontal_wire metal2 [px xsw$k $net] $line($net) $y 0.26
+        via_stack 2 3 $line($net) $y
     }
 
     # common node to the spine
     set y [py xsw$k com]
-    hwire metal2 [px xsw$k com] $spine $y 0.3
-    stack 2 3 $spine $y
+    horizontal_wire metal2 [px xsw$k com] $spine $y 0.3
+    via_stack 2 3 $spine $y
     set com_high [expr {$y + 0.3}]
 }
 
 # SELECT AND VBN BUS
 foreach net {sel0 sel1 sel2 sel3} {
-    vwire metal3 $bus($net) 0 [expr {$top($net) + 0.3}]
+    vertical_wire metal3 $bus($net) 0 [expr {$top($net) + 0.3}] $wire
     pin $net metal3 $bus($net) 0.1 [expr {[string index $net end] + 5}] input signal
 }
-vwire metal3 $bus(vbn) [expr {$track(vbn) - 0.3}] [expr {$top(vbn) + 0.3}]
+vertical_wire metal3 $bus(vbn) [expr {$track(vbn) - 0.3}] [expr {$top(vbn) + 0.3}] $wire
 
 # KEEPER
 place amux_keeper xkeep $switch_x $keeper_y
 foreach net {sel0 sel1 sel2 sel3} {
     set x [px xkeep $net]
-    vwire metal2 $x $track($net) [py xkeep $net] 0.3
-    stack 2 4 $x $track($net)
-    hwire metal4 $bus($net) $x $track($net)
-    stack 3 4 $bus($net) $track($net)
+    vertical_wire metal2 $x $track($net) [py xkeep $net] 0.3
+    via_stack 2 4 $x $track($net)
+    horizontal_wire metal4 $bus($net) $x $track($net) $wire
+    via_stack 3 4 $bus($net) $track($net)
 }
 set y [py xkeep com]
-hwire metal2 [px xkeep com] $spine $y 0.3
-stack 2 3 $spine $y
+horizontal_wire metal2 [px xkeep com] $spine $y 0.3
+via_stack 2 3 $spine $y
 set com_low [expr {$y - 0.3}]
 foreach net {vdd vss} {
     set y [py xkeep $net]
-    hwire metal1 [px xkeep $net] $line($net) $y 0.5
-    stack 1 3 $line($net) $y
+    horizontal_wire metal1 [px xkeep $net] $line($net) $y 0.5
+    via_stack 1 3 $line($net) $y
 }
 
 # SWITCH SUPPLY LINES
-vwire metal3 $line(vdd) $vdd_south $vdd_north
+vertical_wire metal3 $line(vdd) $vdd_south $vdd_north $wire
 foreach y [list $vdd_south $vdd_north] {
-    stack 3 4 $line(vdd) $y
+    via_stack 3 4 $line(vdd) $y
 }
-vwire metal3 $line(vss) $vss_south $vss_north
+vertical_wire metal3 $line(vss) $vss_south $vss_north $wire
 foreach y [list $vss_south $vss_north] {
-    stack 3 4 $line(vss) $y
+    via_stack 3 4 $line(vss) $y
 }
 
 # BIAS
 place amux_bias xbias $bias_x $bias_y
 set x [px xbias ibias]
-vwire metal2 $x 0 [py xbias ibias] 0.3
+vertical_wire metal2 $x 0 [py xbias ibias] 0.3
 pin ibias metal2 $x 0.1 9 inout signal
 
 set x [expr {$bias_x - 1.5}]
-hwire metal4 $bus(vbn) $x $track(vbn)
-stack 3 4 $bus(vbn) $track(vbn)
-stack 3 4 $x $track(vbn)
-vwire metal3 $x $track(vbn) [py xbias vbn]
-stack 2 3 $x [py xbias vbn]
-hwire metal2 $x [px xbias vbn] [py xbias vbn] 0.3
+horizontal_wire metal4 $bus(vbn) $x $track(vbn) $wire
+via_stack 3 4 $bus(vbn) $track(vbn)
+via_stack 3 4 $x $track(vbn)
+vertical_wire metal3 $x $track(vbn) [py xbias vbn] $wire
+via_stack 2 3 $x [py xbias vbn]
+horizontal_wire metal2 $x [px xbias vbn] [py xbias vbn] 0.3
 label vbn c metal2
 
 foreach net {vdd vss} {
     set y [py xbias $net]
-    hwire metal1 [px xbias $net] [set ${net}_east] $y 0.5
-    stack 1 3 [set ${net}_east] $y
+    horizontal_wire metal1 [px xbias $net] [set ${net}_east] $y 0.5
+    via_stack 1 3 [set ${net}_east] $y
 }
 
 # COMMON NODE SPINE AND SHIELDS
 set spine_top [expr {max($com_high, $ota_y + $leaf(amux_ota,inp,y) + 0.3)}]
-vwire metal3 $spine $com_low $spine_top
-box values [um [expr {$spine - 0.1}]] [um [expr {$com_low + 0.2}]] \
-    [um [expr {$spine + 0.1}]] [um [expr {$com_low + 0.4}]]
-label com c metal3
-vwire metal3 $shield $vss_south $vss_north
+vertical_wire metal3 $spine $com_low $spine_top $wire
+label_at com metal3 $spine [expr {$com_low + 0.3}]
+vertical_wire metal3 $shield $vss_south $vss_north $wire
 foreach y [list $vss_south $vss_north] {
-    stack 3 4 $shield $y
+    via_stack 3 4 $shield $y
 }
 
 # BUFFER
 place amux_ota xota $ota_x $ota_y
 set y [py xota inp]
-hwire metal4 $spine [px xota inp] $y
-stack 3 4 $spine $y
-stack 2 4 [px xota inp] $y
+horizontal_wire metal4 $spine [px xota inp] $y $wire
+via_stack 3 4 $spine $y
+via_stack 2 4 [px xota inp] $y
 
 # unity-gain feedback from out round the north side to inn
 set y_out [py xota out]
 set x_loop [expr {$ota_right + 1.0}]
 set y_loop [expr {$ota_top + 1.0}]
-hwire metal4 [px xota out] $width $y_out
-stack 3 4 $x_loop $y_out
-vwire metal3 $x_loop $y_out $y_loop
-stack 3 4 $x_loop $y_loop
-hwire metal4 [px xota inn] $x_loop $y_loop
-stack 3 4 [px xota inn] $y_loop
-vwire metal3 [px xota inn] [py xota inn] $y_loop
-stack 2 3 [px xota inn] [py xota inn]
+horizontal_wire metal4 [px xota out] $width $y_out $wire
+via_stack 3 4 $x_loop $y_out
+vertical_wire metal3 $x_loop $y_out $y_loop $wire
+via_stack 3 4 $x_loop $y_loop
+horizontal_wire metal4 [px xota inn] $x_loop $y_loop $wire
+via_stack 3 4 [px xota inn] $y_loop
+vertical_wire metal3 [px xota inn] [py xota inn] $y_loop $wire
+via_stack 2 3 [px xota inn] [py xota inn]
 pin out metal4 [expr {$width - 0.1}] $y_out 10 output signal
 
 # OTA RINGS
@@ -368,20 +303,20 @@ tap_ring p $tap_x0 $tap_y0 $tap_x1 $tap_y1
 # vdd joins the n-tap ring on metal1 at the west side; vss leaves on metal3 to
 # the p-tap ring below. Both rings reach the east supply rings on metal2.
 set y [py xota vdd]
-hwire metal1 $ring_x0 [px xota vdd] $y 0.3
+horizontal_wire metal1 $ring_x0 [px xota vdd] $y 0.3
 set x [px xota vss]
-stack 1 3 $x [py xota vss]
-vwire metal3 $x $tap_y0 [py xota vss]
-stack 1 3 $x $tap_y0
+via_stack 1 3 $x [py xota vss]
+vertical_wire metal3 $x $tap_y0 [py xota vss] $wire
+via_stack 1 3 $x $tap_y0
 foreach y [list [expr {$ota_y + 10}] [expr {$ota_top - 10}]] {
-    stack 1 2 $ring_x1 $y
-    hwire metal2 $ring_x1 $vdd_east $y 1.0
-    stack 2 3 $vdd_east $y
+    via_stack 1 2 $ring_x1 $y
+    horizontal_wire metal2 $ring_x1 $vdd_east $y 1.0
+    via_stack 2 3 $vdd_east $y
 }
 foreach y [list [expr {$ota_y + 5}] [expr {$ota_top - 5}]] {
-    stack 1 2 $tap_x1 $y
-    hwire metal2 $tap_x1 $vss_east $y 1.0
-    stack 2 3 $vss_east $y
+    via_stack 1 2 $tap_x1 $y
+    horizontal_wire metal2 $tap_x1 $vss_east $y 1.0
+    via_stack 2 3 $vss_east $y
 }
 
 # BIAS TO OTA
@@ -392,26 +327,23 @@ foreach net {vbp vbpc} {
     set x [px xota $net]
     set xb [px xbias $net]
     if {$net eq "vbpc"} {
-        stack 1 3 $x [py xota $net]
+        via_stack 1 3 $x [py xota $net]
     }
-    vwire metal3 $x $bias_jog($net) [py xota $net]
-    stack 3 4 $x $bias_jog($net)
-    hwire metal4 $x $xb $bias_jog($net)
-    stack 2 4 $xb $bias_jog($net)
-    vwire metal2 $xb [py xbias $net] $bias_jog($net) 0.3
+    vertical_wire metal3 $x $bias_jog($net) [py xota $net] $wire
+    via_stack 3 4 $x $bias_jog($net)
+    horizontal_wire metal4 $x $xb $bias_jog($net) $wire
+    via_stack 2 4 $xb $bias_jog($net)
+    vertical_wire metal2 $xb [py xbias $net] $bias_jog($net) 0.3
 }
-box values [um [expr {[px xota vbp] - 0.1}]] [um [expr {$bias_jog(vbp) + 0.5}]] \
-    [um [expr {[px xota vbp] + 0.1}]] [um [expr {$bias_jog(vbp) + 0.7}]]
-label vbp c metal3
-box values [um [expr {[px xota vbpc] - 0.1}]] [um [expr {$bias_jog(vbpc) + 0.5}]] \
-    [um [expr {[px xota vbpc] + 0.1}]] [um [expr {$bias_jog(vbpc) + 0.7}]]
-label vbpc c metal3
+foreach net {vbp vbpc} {
+    label_at $net metal3 [px xota $net] [expr {$bias_jog($net) + 0.6}]
+}
 
 # SUPPLY PORTS
 # vss is the outer ring. vdd reaches the north edge on metal3 under it.
 set x [expr {$width / 2.0}]
-vwire metal3 $x $vdd_north $height 1.0
-stack 3 4 $x $vdd_north
+vertical_wire metal3 $x $vdd_north $height 1.0
+via_stack 3 4 $x $vdd_north
 pin vdd metal3 $x [expr {$height - 0.1}] 11 inout power
 pin vss metal4 $x 0.1 12 inout ground
 

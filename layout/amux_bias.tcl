@@ -31,36 +31,7 @@ set track 0.4
 set channel 8.3              ;# vbp line between the rows
 
 # HELPERS
-proc microns {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box values [microns $x1] [microns $y1] [microns $x2] [microns $y2]
-    paint $layer
-}
-
-proc draw_via {x y} {
-    box values [microns [expr {$x - 0.13}]] [microns [expr {$y - 0.13}]] \
-        [microns [expr {$x + 0.13}]] [microns [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pin {name layer x y} {
-    box values [microns [expr {$x - 0.1}]] [microns [expr {$y - 0.1}]] \
-        [microns [expr {$x + 0.1}]] [microns [expr {$y + 0.1}]]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Places a generator cell with its guard ring's lower left at x y, and
 # returns the ring's centre-line box with the finger pitch.
@@ -112,20 +83,20 @@ proc pads_down {w l nf} {
 proc to_bottom_ring {cell k} {
     set x [stripe $cell $k]
     set y [dict get $cell y1]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$y - 0.05}] [expr {$x + 0.115}] [expr {$y + 0.6}]
+    rectangle metal1 [expr {$x - 0.115}] [expr {$y - 0.05}] [expr {$x + 0.115}] [expr {$y + 0.6}]
 }
 
 proc to_top_ring {cell k} {
     set x [stripe $cell $k]
     set y [dict get $cell y2]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$y - 0.6}] [expr {$x + 0.115}] [expr {$y + 0.05}]
+    rectangle metal1 [expr {$x - 0.115}] [expr {$y - 0.6}] [expr {$x + 0.115}] [expr {$y + 0.05}]
 }
 
 # Joins the top gate pads of fingers first to last, and returns the strap's centre line.
 proc top_strap {cell first last} {
     set reach [expr {[dict get $cell l] / 2.0 - 0.02}]
     set top [dict get $cell y2]
-    draw_rect metal1 [expr {[finger $cell $first] - $reach}] [expr {$top - 0.63}] \
+    rectangle metal1 [expr {[finger $cell $first] - $reach}] [expr {$top - 0.63}] \
         [expr {[finger $cell $last] + $reach}] [expr {$top - 0.13}]
     return [expr {$top - 0.38}]
 }
@@ -133,7 +104,7 @@ proc top_strap {cell first last} {
 proc bottom_strap {cell first last} {
     set reach [expr {[dict get $cell l] / 2.0 - 0.02}]
     set bottom [dict get $cell y1]
-    draw_rect metal1 [expr {[finger $cell $first] - $reach}] [expr {$bottom + 0.13}] \
+    rectangle metal1 [expr {[finger $cell $first] - $reach}] [expr {$bottom + 0.13}] \
         [expr {[finger $cell $last] + $reach}] [expr {$bottom + 0.63}]
     return [expr {$bottom + 0.38}]
 }
@@ -143,9 +114,9 @@ proc tie_top_pad {cell j k} {
     set x [stripe $cell $k]
     set gate [finger $cell $j]
     set top [dict get $cell y2]
-    draw_rect metal1 [expr {min($x, $gate) - 0.115}] [expr {$top - 0.63}] \
+    rectangle metal1 [expr {min($x, $gate) - 0.115}] [expr {$top - 0.63}] \
         [expr {max($x, $gate) + 0.115}] [expr {$top - 0.4}]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$top - 0.9}] [expr {$x + 0.115}] [expr {$top - 0.4}]
+    rectangle metal1 [expr {$x - 0.115}] [expr {$top - 0.9}] [expr {$x + 0.115}] [expr {$top - 0.4}]
 }
 
 # NMOS MIRROR
@@ -169,7 +140,7 @@ for {set k 0} {$k <= $mirror_nf} {incr k} {
         to_bottom_ring $mirror $k
     } else {
         set net $mirror_net([string index $mirror_pattern [expr {$k / 2 - 1}]])
-        draw_via [stripe $mirror $k] $track_y($net)
+        via 1 [stripe $mirror $k] $track_y($net)
         lappend ends($net) [stripe $mirror $k]
     }
 }
@@ -177,8 +148,8 @@ set last_finger [expr {$mirror_nf - 1}]
 set vbn_strap [top_strap $mirror 1 [expr {$last_finger - 1}]]
 tie_top_pad $mirror 0 0
 tie_top_pad $mirror $last_finger $mirror_nf
-draw_via [finger $mirror 1] $vbn_strap
-draw_via [finger $mirror [expr {$last_finger - 1}]] $vbn_strap
+via 1 [finger $mirror 1] $vbn_strap
+via 1 [finger $mirror [expr {$last_finger - 1}]] $vbn_strap
 
 # CASCODES
 # One-finger units in the order D A B B A D, A for M1 and B for M3, in rings
@@ -202,8 +173,8 @@ for {set u 0} {$u < [string length $cascode_pattern]} {incr u} {
         to_bottom_ring $unit 1
         tie_top_pad $unit 0 [expr {$u == 0 ? 0 : 1}]
     } else {
-        draw_via [stripe $unit 0] $track_y($cascode_source($kind))
-        draw_via [stripe $unit 1] $track_y($cascode_drain($kind))
+        via 1 [stripe $unit 0] $track_y($cascode_source($kind))
+        via 1 [stripe $unit 1] $track_y($cascode_drain($kind))
         lappend ends($cascode_source($kind)) [stripe $unit 0]
         lappend ends($cascode_drain($kind)) [stripe $unit 1]
         lappend cascode_gates [finger $unit 0]
@@ -214,11 +185,11 @@ for {set u 0} {$u < [string length $cascode_pattern]} {incr u} {
 set cascode_right $x
 set reach [expr {$cascode_l / 2.0 - 0.02}]
 set cascode_top [dict get $units(1) y2]
-draw_rect metal1 [expr {[lindex $cascode_gates 0] - $reach}] [expr {$cascode_top - 0.63}] \
+rectangle metal1 [expr {[lindex $cascode_gates 0] - $reach}] [expr {$cascode_top - 0.63}] \
     [expr {[lindex $cascode_gates end] + $reach}] [expr {$cascode_top - 0.13}]
 set ibias_y [expr {$cascode_top - 0.38}]
-draw_via [lindex $cascode_gates 0] $ibias_y
-draw_via [lindex $cascode_gates end] $ibias_y
+via 1 [lindex $cascode_gates 0] $ibias_y
+via 1 [lindex $cascode_gates end] $ibias_y
 
 # RESISTOR
 # R1 is two segments of half its length in series, joined at the top, so that
@@ -236,29 +207,29 @@ set end_low [expr {$middle - $segment_l / 2.0 - 1}]
 set end_high [expr {$middle + $segment_l / 2.0 + 1}]
 set vbn_end [centre_x $segment(left)]
 set ibias_x [centre_x $segment(right)]
-hwire metal1 [expr {$vbn_end - 0.13}] [expr {$ibias_x + 0.13}] $end_high 0.5
-vwire metal1 $vbn_end $end_low [expr {$track_y(vbn) + 0.2}] 0.26
-draw_via $vbn_end $track_y(vbn)
-draw_via $ibias_x $end_low
+horizontal_wire metal1 [expr {$vbn_end - 0.13}] [expr {$ibias_x + 0.13}] $end_high 0.5
+vertical_wire metal1 $vbn_end $end_low [expr {$track_y(vbn) + 0.2}] 0.26
+via 1 $vbn_end $track_y(vbn)
+via 1 $ibias_x $end_low
 
 set width [expr {[dict get $segment(right) x2] + 0.8}]
 
 # NMOS TRACKS
 # vbn runs from the west edge over the mirror's gate strap and the M1 drains
 # to the resistor, and serves as the vbn port.
-hwire metal2 0 $vbn_end $track_y(vbn) $track
+horizontal_wire metal2 0 $vbn_end $track_y(vbn) $track
 foreach net {a1 a2} {
     set xs [lsort -real $ends($net)]
-    hwire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $track_y($net) $track
+    horizontal_wire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $track_y($net) $track
 }
 set xs [lsort -real $ends(vbpc)]
-hwire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$riser(vbpc) + 0.2}] $track_y(vbpc) $track
-draw_via $riser(vbpc) $track_y(vbpc)
+horizontal_wire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$riser(vbpc) + 0.2}] $track_y(vbpc) $track
+via 1 $riser(vbpc) $track_y(vbpc)
 set xs [lsort -real $ends(vbp)]
-hwire metal2 [expr {$riser(vbp) - 0.2}] [expr {[lindex $xs end] + 0.2}] $track_y(vbp) $track
-draw_via $riser(vbp) $track_y(vbp)
-hwire metal2 [expr {[lindex $cascode_gates 0] - 0.2}] [expr {$ibias_x + 0.2}] $ibias_y $track
-vwire metal2 $ibias_x 0 [expr {$ibias_y + 0.2}] $track
+horizontal_wire metal2 [expr {$riser(vbp) - 0.2}] [expr {[lindex $xs end] + 0.2}] $track_y(vbp) $track
+via 1 $riser(vbp) $track_y(vbp)
+horizontal_wire metal2 [expr {[lindex $cascode_gates 0] - 0.2}] [expr {$ibias_x + 0.2}] $ibias_y $track
+vertical_wire metal2 $ibias_x 0 [expr {$ibias_y + 0.2}] $track
 
 # PMOS ROW
 # M6, M7 and M8 hang from the vdd rail with their gate pads facing the
@@ -271,7 +242,7 @@ set upper [place_cell upper sky130_fd_pr__pfet_01v8 \
     [pads_down $upper_w $upper_l $upper_nf]]
 set diode [place_cell diode sky130_fd_pr__pfet_01v8 [expr {$riser(vbp) + 0.8}] $pmos_y \
     [pads_down $diode_w $diode_l 1]]
-draw_rect nwell [expr {[dict get $source x1] - 0.3}] [expr {$pmos_y - 0.3}] \
+rectangle nwell [expr {[dict get $source x1] - 0.3}] [expr {$pmos_y - 0.3}] \
     [expr {[dict get $diode x2] + 0.3}] [expr {$height - $ring_line + 0.3}]
 
 set track_y(pb) [expr {$pmos_y + 4}]
@@ -280,20 +251,20 @@ for {set k 0} {$k <= $source_nf} {incr k} {
     if {$k % 2 == 0} {
         to_top_ring $source $k
     } else {
-        draw_via [stripe $source $k] $track_y(pb)
+        via 1 [stripe $source $k] $track_y(pb)
     }
 }
 for {set k 0} {$k <= $upper_nf} {incr k} {
     if {$k % 2 == 0} {
-        draw_via [stripe $upper $k] $track_y(pb)
+        via 1 [stripe $upper $k] $track_y(pb)
     } else {
-        draw_via [stripe $upper $k] $track_y(vbp_top)
+        via 1 [stripe $upper $k] $track_y(vbp_top)
     }
 }
 to_top_ring $diode 0
-hwire metal2 [expr {[stripe $source 1] - 0.2}] [expr {[stripe $upper [expr {$upper_nf - 1}]] + 0.2}] \
+horizontal_wire metal2 [expr {[stripe $source 1] - 0.2}] [expr {[stripe $upper [expr {$upper_nf - 1}]] + 0.2}] \
     $track_y(pb) $track
-hwire metal2 [expr {[stripe $upper 1] - 0.2}] $riser(vbp) $track_y(vbp_top) $track
+horizontal_wire metal2 [expr {[stripe $upper 1] - 0.2}] $riser(vbp) $track_y(vbp_top) $track
 
 # PMOS GATES
 # The M7 strap runs on at pad height over the vbpc riser to the M8 pad, whose
@@ -303,47 +274,38 @@ bottom_strap $upper 0 [expr {$upper_nf - 1}]
 set vbpc_x [expr {[dict get $diode x2] + 1.0}]
 set pad_low [expr {$pmos_y + 0.4}]
 set pad_high [expr {$pmos_y + 0.63}]
-draw_rect metal1 [finger $upper [expr {$upper_nf - 1}]] $pad_low [expr {$vbpc_x + 0.13}] $pad_high
+rectangle metal1 [finger $upper [expr {$upper_nf - 1}]] $pad_low [expr {$vbpc_x + 0.13}] $pad_high
 set drain_x [stripe $diode 1]
-draw_rect metal1 [expr {$drain_x - 0.115}] $pad_low [expr {$drain_x + 0.115}] [expr {$pmos_y + 0.9}]
+rectangle metal1 [expr {$drain_x - 0.115}] $pad_low [expr {$drain_x + 0.115}] [expr {$pmos_y + 0.9}]
 set pad_y [expr {($pad_low + $pad_high) / 2.0}]
-draw_via $vbpc_x $pad_y
-vwire metal2 $vbpc_x [expr {$pad_y - 0.2}] $height $track
-vwire metal1 $riser(vbpc) [expr {$track_y(vbpc) - 0.2}] $pad_high 0.26
+via 1 $vbpc_x $pad_y
+vertical_wire metal2 $vbpc_x [expr {$pad_y - 0.2}] $height $track
+vertical_wire metal1 $riser(vbpc) [expr {$track_y(vbpc) - 0.2}] $pad_high 0.26
 
 # vbp comes up from the M3 drains on a metal1 riser to the channel line, which
 # reaches the M6 strap, and on metal2 to the north edge past the M7 drains.
 set strap_x [finger $source [expr {$source_nf - 1}]]
-vwire metal1 $riser(vbp) [expr {$track_y(vbp) - 0.2}] [expr {$channel + 0.2}] 0.26
-draw_via $riser(vbp) $channel
-hwire metal2 [expr {$strap_x - 0.2}] [expr {$riser(vbp) + 0.2}] $channel $track
-vwire metal1 $strap_x [expr {$channel - 0.2}] [expr {$vbp_strap + 0.2}] 0.26
-draw_via $strap_x $channel
-vwire metal2 $riser(vbp) [expr {$channel - 0.2}] $height $track
+vertical_wire metal1 $riser(vbp) [expr {$track_y(vbp) - 0.2}] [expr {$channel + 0.2}] 0.26
+via 1 $riser(vbp) $channel
+horizontal_wire metal2 [expr {$strap_x - 0.2}] [expr {$riser(vbp) + 0.2}] $channel $track
+vertical_wire metal1 $strap_x [expr {$channel - 0.2}] [expr {$vbp_strap + 0.2}] 0.26
+via 1 $strap_x $channel
+vertical_wire metal2 $riser(vbp) [expr {$channel - 0.2}] $height $track
 
 # RAILS
-draw_rect metal1 0 0 $width $rail
-draw_rect metal1 0 [expr {$height - $rail}] $width $height
+rectangle metal1 0 0 $width $rail
+rectangle metal1 0 [expr {$height - $rail}] $width $height
 
 # LABELS
-pin ibias metal2 $ibias_x 0.3
-pin vbp metal2 $riser(vbp) [expr {$height - 0.3}]
-pin vbpc metal2 $vbpc_x [expr {$height - 0.3}]
-pin vbn metal2 0.3 $track_y(vbn)
-pin vdd metal1 [expr {$width / 2.0}] [expr {$height - 0.5}]
-pin vss metal1 [expr {$width / 2.0}] 0.5
-pin a1 metal2 [expr {[dict get $mirror x2] + 1.0}] $track_y(a1)
-pin a2 metal2 [expr {[dict get $mirror x2] + 1.0}] $track_y(a2)
-pin pb metal2 [expr {([dict get $source x2] + [dict get $upper x1]) / 2.0}] $track_y(pb)
-
-set index 1
-foreach name {ibias vbp vbpc vbn vdd vss} {
-    port $name make $index
-    port $name class inout
-    incr index
-}
-port vdd use power
-port vss use ground
+pin ibias metal2 $ibias_x 0.3 1 inout
+pin vbp metal2 $riser(vbp) [expr {$height - 0.3}] 2 inout
+pin vbpc metal2 $vbpc_x [expr {$height - 0.3}] 3 inout
+pin vbn metal2 0.3 $track_y(vbn) 4 inout
+pin vdd metal1 [expr {$width / 2.0}] [expr {$height - 0.5}] 5 inout power
+pin vss metal1 [expr {$width / 2.0}] 0.5 6 inout ground
+label_at a1 metal2 [expr {[dict get $mirror x2] + 1.0}] $track_y(a1)
+label_at a2 metal2 [expr {[dict get $mirror x2] + 1.0}] $track_y(a2)
+label_at pb metal2 [expr {([dict get $source x2] + [dict get $upper x1]) / 2.0}] $track_y(pb)
 
 # SAVE
 select clear

@@ -27,24 +27,7 @@ set stub 1                   ;# pad and core stubs
 # n-well. Every source, and so every outer stripe, sits on a rail.
 
 # HELPERS
-proc microns {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box values [microns $x1] [microns $y1] [microns $x2] [microns $y2]
-    paint $layer
-}
-
-proc draw_via {x1 y1 x2 y2} {
-    box values [microns $x1] [microns $y1] [microns $x2] [microns $y2]
-    sky130::via1_draw
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [microns $x1] [microns $y1] [microns $x2] [microns $y2]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Places a generator cell with its guard ring's lower left at x y, and
 # returns the ring's centre-line box.
@@ -94,19 +77,19 @@ proc clamp {name device x y pads} {
     dict set cell bus_low [expr {$centre - $bus / 2.0}]
     dict set cell bus_high [expr {$centre + $bus / 2.0}]
 
-    draw_rect metal1 [expr {[stripe $cell 0] - 0.115}] [lindex $strap 0] \
+    rectangle metal1 [expr {[stripe $cell 0] - 0.115}] [lindex $strap 0] \
         [expr {[stripe $cell $clamp_nf] + 0.115}] [lindex $strap 1]
     foreach side [list $x1 $x2] {
-        draw_rect metal1 [expr {$side - 0.115}] [expr {$y1 - 0.115}] [expr {$side + 0.115}] [expr {$y2 + 0.115}]
+        rectangle metal1 [expr {$side - 0.115}] [expr {$y1 - 0.115}] [expr {$side + 0.115}] [expr {$y2 + 0.115}]
     }
 
     for {set k 0} {$k <= $clamp_nf} {incr k} {
         set sx [stripe $cell $k]
         if {$k % 2 == 0} {
-            draw_rect metal1 [expr {$sx - 0.115}] [expr {$y1 - 0.05}] [expr {$sx + 0.115}] [expr {$low + 0.1}]
-            draw_rect metal1 [expr {$sx - 0.115}] [expr {$high - 0.1}] [expr {$sx + 0.115}] [expr {$y2 + 0.05}]
+            rectangle metal1 [expr {$sx - 0.115}] [expr {$y1 - 0.05}] [expr {$sx + 0.115}] [expr {$low + 0.1}]
+            rectangle metal1 [expr {$sx - 0.115}] [expr {$high - 0.1}] [expr {$sx + 0.115}] [expr {$y2 + 0.05}]
         } else {
-            draw_via [expr {$sx - 0.13}] [expr {[dict get $cell bus_low] + 0.1}] \
+            via_area 1 [expr {$sx - 0.13}] [expr {[dict get $cell bus_low] + 0.1}] \
                 [expr {$sx + 0.13}] [expr {[dict get $cell bus_high] - 0.1}]
         }
     }
@@ -125,8 +108,8 @@ set height [expr {[dict get $clamp_p y2] + $rail - 0.32}]
 set middle [expr {([dict get $clamp_n y2] + [dict get $clamp_p y1]) / 2.0}]
 
 # RAILS
-draw_rect metal1 0 0 $width $rail
-draw_rect metal1 0 [expr {$height - $rail}] $width $height
+rectangle metal1 0 0 $width $rail
+rectangle metal1 0 [expr {$height - $rail}] $width $height
 
 # SERIES RESISTOR
 # The pad end is the lower one. The ring reaches vss through metal1 on its
@@ -137,41 +120,28 @@ set series_mid [expr {([dict get $series x1] + [dict get $series x2]) / 2.0}]
 set pad_y [expr {$middle - $series_l / 2.0 - 1}]
 set core_y [expr {$middle + $series_l / 2.0 + 1}]
 foreach y [list $pad_y $core_y] {
-    draw_via [expr {$series_mid - 1.2}] [expr {$y - 0.8}] [expr {$series_mid + 1.2}] [expr {$y + 0.8}]
+    via_area 1 [expr {$series_mid - 1.2}] [expr {$y - 0.8}] [expr {$series_mid + 1.2}] [expr {$y + 0.8}]
 }
-draw_rect metal1 [expr {$series_mid - 0.5}] [expr {$rail - 0.1}] \
+rectangle metal1 [expr {$series_mid - 0.5}] [expr {$rail - 0.1}] \
     [expr {$series_mid + 0.5}] [expr {[dict get $series y1] + 0.115}]
 
 # CORE WIRING
 set west [expr {$clamp_x - 0.3 - $bar}]
 set east [expr {[dict get $clamp_n x2] - $bar / 2.0}]
 foreach cell [list $clamp_n $clamp_p] {
-    draw_rect metal2 $west [dict get $cell bus_low] [expr {$east + $bar}] [dict get $cell bus_high]
+    rectangle metal2 $west [dict get $cell bus_low] [expr {$east + $bar}] [dict get $cell bus_high]
 }
-draw_rect metal2 $west [dict get $clamp_n bus_low] [expr {$west + $bar}] [dict get $clamp_p bus_high]
-draw_rect metal2 $east [dict get $clamp_n bus_low] [expr {$east + $bar}] [dict get $clamp_p bus_high]
-draw_rect metal2 [expr {$series_mid - 1.2}] [expr {$core_y - $stub / 2.0}] $west [expr {$core_y + $stub / 2.0}]
-draw_rect metal2 $east [expr {$middle - $stub / 2.0}] $width [expr {$middle + $stub / 2.0}]
-draw_rect metal2 0 [expr {$pad_y - $stub / 2.0}] [expr {$series_mid + 1.2}] [expr {$pad_y + $stub / 2.0}]
+rectangle metal2 $west [dict get $clamp_n bus_low] [expr {$west + $bar}] [dict get $clamp_p bus_high]
+rectangle metal2 $east [dict get $clamp_n bus_low] [expr {$east + $bar}] [dict get $clamp_p bus_high]
+rectangle metal2 [expr {$series_mid - 1.2}] [expr {$core_y - $stub / 2.0}] $west [expr {$core_y + $stub / 2.0}]
+rectangle metal2 $east [expr {$middle - $stub / 2.0}] $width [expr {$middle + $stub / 2.0}]
+rectangle metal2 0 [expr {$pad_y - $stub / 2.0}] [expr {$series_mid + 1.2}] [expr {$pad_y + $stub / 2.0}]
 
 # PORTS
-pin pad metal2 0 [expr {$pad_y - 0.1}] 0.2 [expr {$pad_y + 0.1}]
-pin core metal2 [expr {$width - 0.2}] [expr {$middle - 0.1}] $width [expr {$middle + 0.1}]
-pin vdd metal1 [expr {$width / 2.0 - 0.1}] [expr {$height - $rail / 2.0 - 0.1}] \
-    [expr {$width / 2.0 + 0.1}] [expr {$height - $rail / 2.0 + 0.1}]
-pin vss metal1 [expr {$width / 2.0 - 0.1}] [expr {$rail / 2.0 - 0.1}] \
-    [expr {$width / 2.0 + 0.1}] [expr {$rail / 2.0 + 0.1}]
-
-set index 1
-foreach name {pad core vdd vss} {
-    port $name make $index
-    port $name class inout
-    incr index
-}
-port pad use signal
-port core use signal
-port vdd use power
-port vss use ground
+pin pad metal2 0.1 $pad_y 1 inout signal
+pin core metal2 [expr {$width - 0.1}] $middle 2 inout signal
+pin vdd metal1 [expr {$width / 2.0}] [expr {$height - $rail / 2.0}] 3 inout power
+pin vss metal1 [expr {$width / 2.0}] [expr {$rail / 2.0}] 4 inout ground
 
 # SAVE
 select clear

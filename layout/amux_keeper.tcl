@@ -19,7 +19,8 @@ set rail 0.8        ;# vdd and vss rails
 set gap 1.0         ;# between neighbouring guard rings
 set margin 0.5      ;# outer ring centre lines to the cell edge
 set channel 0.5     ;# ring centre lines to the idle track
-set half 0.13       ;# half the width of every signal wire
+set wire 0.26       ;# width of every signal wire
+set half [expr {$wire / 2.0}]
 set well 0.265      ;# nwell beyond an n-tap ring centre line
 
 # Each rail reaches 0.115 um past the centre line of the rings beside it, onto
@@ -28,15 +29,7 @@ set well 0.265      ;# nwell beyond an n-tap ring centre line
 set ring_metal 0.115
 
 # PROCS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # One device in its own guard ring, whose lower left centre line lands on (x, y).
 # The ring carries metal1 on the sides listed, and the gate pad faces top or bottom.
@@ -48,7 +41,7 @@ proc place {name x y gate sides} {
     foreach side $sides {
         lappend vias viag$side 100
     }
-    box values [um $x] [um $y] [um $x] [um $y]
+    box values [microns $x] [microns $y] [microns $x] [microns $y]
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 \
         guard 1 topc $top botc [expr {!$top}] {*}$vias
     lassign [cellname property [instance list celldef $name] FIXED_BBOX] x0 y0 x1 y1
@@ -77,36 +70,6 @@ proc terminal {name side} {
     }
 }
 
-proc vline {layer x y0 y1} {
-    global half
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc hline {layer y x0 x1} {
-    global half
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# The extra 0.085 um of via1 enclosure goes along the metal2 wire on both levels,
-# so that the metal1 never reaches towards the source and drain strips.
-proc via {x y direction} {
-    set long 0.18
-    set short 0.13
-    if {$direction eq "vertical"} {
-        rect metal1 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-        rect metal2 [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-    } else {
-        rect metal1 [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-        rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-}
-
 # NFET ROW
 # The select nfets face their gate pads south, towards the select stubs, and
 # M9 faces north to the idle track.
@@ -127,69 +90,64 @@ foreach pfet {M1 M2 M3 M4} nfet {M5 M6 M7 M8} {
 }
 set north [expr {$dev(M1,top) - $ring_metal + $rail}]
 
-rect nwell [expr {$dev(M1,left) - $well}] [expr {$rowP - $well}] \
+rectangle nwell [expr {$dev(M1,left) - $well}] [expr {$rowP - $well}] \
     [expr {$dev(M4,right) + $well}] [expr {$dev(M4,top) + $well}]
 
 # RAILS
-rect metal1 0 0 $east $rail
-rect metal1 0 [expr {$north - $rail}] $east $north
+rectangle metal1 0 0 $east $rail
+rectangle metal1 0 [expr {$north - $rail}] $east $north
 
 # VSS TIES
 foreach name {M5 M6 M7 M8 M9} {
-    hline metal1 $dev($name,y) [terminal $name ring] [terminal $name source]
+    horizontal_wire metal1 [terminal $name ring] [terminal $name source] $dev($name,y) $wire
 }
 
 # PFET STACK
-vline metal1 [terminal M1 source] $dev(M1,y) $dev(M1,top)
+vertical_wire metal1 [terminal M1 source] $dev(M1,y) $dev(M1,top) $wire
 foreach upper {M1 M2 M3} lower {M2 M3 M4} {
-    hline metal1 $dev($upper,y) [terminal $upper drain] [terminal $lower source]
+    horizontal_wire metal1 [terminal $upper drain] [terminal $lower source] $dev($upper,y) $wire
 }
 
 # IDLE
 # M4 leaves its ring on the east side, since its gate pad blocks the way south.
 set riser [expr {$dev(M4,right) + $gap / 2.0}]
-hline metal1 $dev(M4,y) [terminal M4 drain] [expr {$riser + $half}]
-vline metal1 $riser [expr {$idle - $half}] $dev(M4,y)
+horizontal_wire metal1 [terminal M4 drain] [expr {$riser + $half}] $dev(M4,y) $wire
+vertical_wire metal1 $riser [expr {$idle - $half}] $dev(M4,y) $wire
 foreach name {M5 M6 M7 M8} {
-    vline metal1 [terminal $name drain] $dev($name,y) $idle
+    vertical_wire metal1 [terminal $name drain] $dev($name,y) $idle $wire
 }
-vline metal1 [terminal M9 gate] $dev(M9,gate) $idle
-hline metal1 $idle [expr {[terminal M5 drain] - $half}] [expr {[terminal M9 gate] + $half}]
+vertical_wire metal1 [terminal M9 gate] $dev(M9,gate) $idle $wire
+horizontal_wire metal1 [expr {[terminal M5 drain] - $half}] [expr {[terminal M9 gate] + $half}] $idle $wire
 
 # SELECTS
 # Each select runs north on metal2 from the south edge over its nfet's gate pad
-# to its pfet's gate pad.
+# to its pfet's gate pad. The via1's longer enclosure runs along the metal2 wire
+# on both levels here (the kit's via on metal2, turned_via on com's horizontal
+# metal2 below), so that the metal1 never reaches towards the source and drain
+# strips.
 foreach pfet {M1 M2 M3 M4} nfet {M5 M6 M7 M8} {
     set x [terminal $nfet gate]
-    vline metal2 $x 0 $dev($pfet,gate)
-    via $x $dev($nfet,gate) vertical
-    via $x $dev($pfet,gate) vertical
+    vertical_wire metal2 $x 0 $dev($pfet,gate) $wire
+    via 1 $x $dev($nfet,gate)
+    via 1 $x $dev($pfet,gate)
 }
 
 # COMMON NODE
-via [terminal M9 drain] $dev(M9,y) horizontal
-hline metal2 $dev(M9,y) [terminal M9 drain] $east
+turned_via 1 [terminal M9 drain] $dev(M9,y)
+horizontal_wire metal2 [terminal M9 drain] $east $dev(M9,y) $wire
 
 # PORTS
-foreach name {sel0 sel1 sel2 sel3} nfet {M5 M6 M7 M8} {
-    set x [terminal $nfet gate]
-    pin $name metal2 [expr {$x - $half}] 0 [expr {$x + $half}] 0.2
+foreach name {sel0 sel1 sel2 sel3} nfet {M5 M6 M7 M8} index {1 2 3 4} {
+    label_at $name metal2 [terminal $nfet gate] 0.1 $wire 0.2
+    make_port $name $index input signal
 }
-pin com metal2 [expr {$east - 0.2}] [expr {$dev(M9,y) - $half}] $east [expr {$dev(M9,y) + $half}]
-pin vdd metal1 0 [expr {$north - $rail}] $east $north
-pin vss metal1 0 0 $east $rail
-pin idle metal1 [expr {[terminal M9 gate] - $half}] [expr {$idle - $half}] \
-    [expr {[terminal M9 gate] + $half}] [expr {$idle + $half}]
-
-set index 1
-foreach name {sel0 sel1 sel2 sel3 com vdd vss} {
-    port $name make $index
-    port $name class [expr {[string match sel* $name] ? "input" : "inout"}]
-    port $name use signal
-    incr index
-}
-port vdd use power
-port vss use ground
+label_at com metal2 [expr {$east - 0.1}] $dev(M9,y) 0.2 $wire
+make_port com 5 inout signal
+label_at vdd metal1 [expr {$east / 2.0}] [expr {$north - $rail / 2.0}] $east $rail
+make_port vdd 6 inout power
+label_at vss metal1 [expr {$east / 2.0}] [expr {$rail / 2.0}] $east $rail
+make_port vss 7 inout ground
+label_at idle metal1 [terminal M9 gate] $idle $wire $wire
 
 # SAVE
 cellname delete (UNNAMED)

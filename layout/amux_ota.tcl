@@ -37,47 +37,7 @@ set spine 0.6
 set vbp_x 2
 
 # HELPERS
-proc microns {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box values [microns $x1] [microns $y1] [microns $x2] [microns $y2]
-    paint $layer
-}
-
-proc draw_via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16 4 0.59} $level]
-    box values [microns [expr {$x - $half}]] [microns [expr {$y - $half}]] \
-        [microns [expr {$x + $half}]] [microns [expr {$y + $half}]]
-    sky130::via${level}_draw
-}
-
-# Metal3 that a stack only passes through gets a pad for its minimum area.
-proc draw_stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        draw_via $level $x $y
-    }
-    if {$from < 3 && $to > 3} {
-        draw_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    draw_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pin {name layer x y} {
-    box values [microns [expr {$x - 0.1}]] [microns [expr {$y - 0.1}]] \
-        [microns [expr {$x + 0.1}]] [microns [expr {$y + 0.1}]]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Places a generator cell with its guard ring's lower left at x y, and
 # returns the ring's centre-line box with the finger pitch.
@@ -129,14 +89,14 @@ proc mos_height {device w} {
 proc source_to_ring {cell k} {
     set x [stripe $cell $k]
     set y [dict get $cell y1]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$y - 0.05}] [expr {$x + 0.115}] [expr {$y + 0.6}]
+    rectangle metal1 [expr {$x - 0.115}] [expr {$y - 0.05}] [expr {$x + 0.115}] [expr {$y + 0.6}]
 }
 
 # Joins the top gate pads of fingers first to last, and returns the strap's centre line.
 proc gate_strap {cell first last} {
     set reach [expr {[dict get $cell l] / 2.0 - 0.02}]
     set top [dict get $cell y2]
-    draw_rect metal1 [expr {[finger $cell $first] - $reach}] [expr {$top - 0.63}] \
+    rectangle metal1 [expr {[finger $cell $first] - $reach}] [expr {$top - 0.63}] \
         [expr {[finger $cell $last] + $reach}] [expr {$top - 0.13}]
     return [expr {$top - 0.38}]
 }
@@ -167,34 +127,34 @@ for {set k 0} {$k <= $load_nf} {incr k} {
     if {$k % 2 == 0} {
         source_to_ring $load $k
     } else {
-        draw_via 1 [stripe $load $k] $cas_y
+        via 1 [stripe $load $k] $cas_y
     }
 }
 for {set k 0} {$k <= $cascode_nf} {incr k} {
     if {$k % 2 == 0} {
-        draw_via 1 [stripe $cascode $k] $cas_y
+        via 1 [stripe $cascode $k] $cas_y
         set cas_end [stripe $cascode $k]
     } else {
-        draw_via 1 [stripe $cascode $k] $out_y
+        via 1 [stripe $cascode $k] $out_y
     }
 }
 for {set k 0} {$k <= $stage_nf} {incr k} {
     if {$k % 2 == 0} {
         source_to_ring $stage $k
     } else {
-        draw_via 1 [stripe $stage $k] $out_y
+        via 1 [stripe $stage $k] $out_y
     }
 }
-hwire metal2 [expr {[stripe $load 1] - 0.3}] [expr {$cas_end + 0.3}] $cas_y $track
+horizontal_wire metal2 [expr {[stripe $load 1] - 0.3}] [expr {$cas_end + 0.3}] $cas_y $track
 
 set vbp_low [gate_strap $load 0 [expr {$load_nf - 1}]]
-draw_stack 1 3 $vbp_x $vbp_low
+via_stack 1 3 $vbp_x $vbp_low
 set vbpc_y [gate_strap $cascode 0 [expr {$cascode_nf - 1}]]
 set x_strap [gate_strap $stage 0 [expr {$stage_nf - 1}]]
 
-draw_rect nwell [expr {[dict get $load x1] - 0.3}] [expr {[dict get $load y1] - 0.3}] \
+rectangle nwell [expr {[dict get $load x1] - 0.3}] [expr {[dict get $load y1] - 0.3}] \
     [expr {[dict get $cascode x2] + 0.3}] [expr {$row_top + 0.3}]
-draw_rect metal1 [expr {[dict get $load x2] - 0.5}] [expr {[dict get $load y1] - 0.115}] \
+rectangle metal1 [expr {[dict get $load x2] - 0.5}] [expr {[dict get $load y1] - 0.115}] \
     [expr {[dict get $cascode x1] + 0.5}] [expr {[dict get $cascode y1] + 0.115}]
 
 # INPUT PAIR
@@ -238,7 +198,7 @@ set pair_right [dict get $units(upper,$last_unit) x2]
 set pair_top [dict get $rows(upper) y2]
 set unit_pitch [expr {[dict get $units(lower,1) x2] - [dict get $units(lower,1) x1]}]
 
-draw_rect nwell [expr {$pair_x - 0.3}] [expr {$pair_y - 0.3}] \
+rectangle nwell [expr {$pair_x - 0.3}] [expr {$pair_y - 0.3}] \
     [expr {$pair_right + 0.3}] [expr {$pair_top + 0.3}]
 
 # PAIR WIRING
@@ -277,34 +237,34 @@ foreach row {lower upper} {
 
         if {$kind eq "D"} {
             # dummy pads to the outer stripes and the ring, all on tail
-            draw_rect metal1 [expr {$left - 0.115}] [expr {$y1 + 0.395}] \
+            rectangle metal1 [expr {$left - 0.115}] [expr {$y1 + 0.395}] \
                 [expr {$low_gate + 0.145}] [expr {$y1 + 0.625}]
-            draw_rect metal1 [expr {$left - 0.115}] $y1 [expr {$left + 0.115}] [expr {$y1 + 0.93}]
-            draw_rect metal1 [expr {$high_gate - 0.145}] [expr {$y2 - 0.625}] \
+            rectangle metal1 [expr {$left - 0.115}] $y1 [expr {$left + 0.115}] [expr {$y1 + 0.93}]
+            rectangle metal1 [expr {$high_gate - 0.145}] [expr {$y2 - 0.625}] \
                 [expr {$right + 0.115}] [expr {$y2 - 0.395}]
-            draw_rect metal1 [expr {$right - 0.115}] [expr {$y2 - 0.93}] [expr {$right + 0.115}] $y2
+            rectangle metal1 [expr {$right - 0.115}] [expr {$y2 - 0.93}] [expr {$right + 0.115}] $y2
             foreach x [list $left $middle $right] {
-                draw_via 1 $x $tail_track($row)
+                via 1 $x $tail_track($row)
             }
             continue
         }
 
-        draw_via 1 $left $tail_track($row)
-        draw_via 1 $right $tail_track($row)
-        draw_via 1 $middle $drain_track($row,$kind)
+        via 1 $left $tail_track($row)
+        via 1 $right $tail_track($row)
+        via 1 $middle $drain_track($row,$kind)
 
         set target $gate_y($below($row),$kind)
-        vwire metal1 $low_gate [expr {$target - 0.13}] [expr {$y1 + 0.625}] 0.29
-        draw_via 1 $low_gate $target
+        vertical_wire metal1 $low_gate [expr {$target - 0.13}] [expr {$y1 + 0.625}] 0.29
+        via 1 $low_gate $target
         set target $gate_y($above($row),$kind)
-        vwire metal1 $high_gate [expr {$y2 - 0.625}] [expr {$target + 0.13}] 0.29
-        draw_via 1 $high_gate $target
+        vertical_wire metal1 $high_gate [expr {$y2 - 0.625}] [expr {$target + 0.13}] 0.29
+        via 1 $high_gate $target
         lappend gate_stubs($kind) $low_gate $high_gate
     }
 
-    hwire metal2 [expr {$pair_x + 0.2}] [expr {$pair_right - 0.2}] $tail_track($row) $track
+    horizontal_wire metal2 [expr {$pair_x + 0.2}] [expr {$pair_right - 0.2}] $tail_track($row) $track
     foreach kind {A B} {
-        hwire metal2 [expr {[stripe $units($row,1) 1] - 0.3}] \
+        horizontal_wire metal2 [expr {[stripe $units($row,1) 1] - 0.3}] \
             [expr {[stripe $units($row,$pair_units) 1] + 0.3}] $drain_track($row,$kind) $track
     }
 }
@@ -312,11 +272,11 @@ foreach row {lower upper} {
 set stubs(A) [lsort -real $gate_stubs(A)]
 set stubs(B) [lsort -real $gate_stubs(B)]
 foreach name {lower middle upper} {
-    hwire metal2 [expr {$inp_x - 0.25}] [expr {[lindex $stubs(A) end] + 0.2}] $gate_y($name,A) $gate_track
-    hwire metal2 [expr {[lindex $stubs(B) 0] - 0.2}] [expr {$inn_x + 0.25}] $gate_y($name,B) $gate_track
+    horizontal_wire metal2 [expr {$inp_x - 0.25}] [expr {[lindex $stubs(A) end] + 0.2}] $gate_y($name,A) $gate_track
+    horizontal_wire metal2 [expr {[lindex $stubs(B) 0] - 0.2}] [expr {$inn_x + 0.25}] $gate_y($name,B) $gate_track
 }
-vwire metal2 $inp_x [expr {$gate_y(lower,A) - 0.25}] [expr {$gate_y(upper,A) + 0.25}] $gate_track
-vwire metal2 $inn_x [expr {$gate_y(lower,B) - 0.25}] [expr {$gate_y(upper,B) + 0.25}] $gate_track
+vertical_wire metal2 $inp_x [expr {$gate_y(lower,A) - 0.25}] [expr {$gate_y(upper,A) + 0.25}] $gate_track
+vertical_wire metal2 $inn_x [expr {$gate_y(lower,B) - 0.25}] [expr {$gate_y(upper,B) + 0.25}] $gate_track
 
 # Metal3 spines join the rows. The d and x spines sit on the fifth unit from
 # each end, and the tail spines on the dummies.
@@ -324,10 +284,10 @@ set d_spine [expr {$pair_x + 5.5 * $unit_pitch}]
 set x_spine [expr {$pair_right - 5.5 * $unit_pitch}]
 set tail_spines [list [expr {$pair_x + 0.5}] [expr {$pair_right - 0.5}]]
 foreach row {lower upper} {
-    draw_via 2 $x_spine $drain_track($row,A)
-    draw_via 2 $d_spine $drain_track($row,B)
+    via 2 $x_spine $drain_track($row,A)
+    via 2 $d_spine $drain_track($row,B)
     foreach x $tail_spines {
-        draw_via 2 $x $tail_track($row)
+        via 2 $x $tail_track($row)
     }
 }
 
@@ -341,21 +301,21 @@ for {set k 0} {$k <= $tail_nf} {incr k} {
     if {$k % 2 == 0} {
         source_to_ring $tail $k
     } else {
-        draw_via 1 [stripe $tail $k] $tail_track(tail)
+        via 1 [stripe $tail $k] $tail_track(tail)
     }
 }
-hwire metal2 [expr {[lindex $tail_spines 0] - 0.3}] [expr {[lindex $tail_spines 1] + 0.3}] \
+horizontal_wire metal2 [expr {[lindex $tail_spines 0] - 0.3}] [expr {[lindex $tail_spines 1] + 0.3}] \
     $tail_track(tail) $track
 foreach x $tail_spines {
-    draw_via 2 $x $tail_track(tail)
-    vwire metal3 $x [expr {$tail_track(lower) - 0.3}] [expr {$tail_track(tail) + 0.3}] $spine
+    via 2 $x $tail_track(tail)
+    vertical_wire metal3 $x [expr {$tail_track(lower) - 0.3}] [expr {$tail_track(tail) + 0.3}] $spine
 }
 
 set vbp_high [gate_strap $tail 0 [expr {$tail_nf - 1}]]
 set vbp_stack [expr {[dict get $tail x1] + 1.5}]
-draw_stack 1 3 $vbp_stack $vbp_high
-vwire metal3 $vbp_x [expr {$vbp_low - 0.3}] [expr {$vbp_high + 0.3}] $spine
-hwire metal3 [expr {$vbp_x - 0.3}] [expr {$vbp_stack + 0.3}] $vbp_high $spine
+via_stack 1 3 $vbp_stack $vbp_high
+vertical_wire metal3 $vbp_x [expr {$vbp_low - 0.3}] [expr {$vbp_high + 0.3}] $spine
+horizontal_wire metal3 [expr {$vbp_x - 0.3}] [expr {$vbp_stack + 0.3}] $vbp_high $spine
 
 # MIRROR
 # Two-finger units about shared drains, A for M3 on d and B for M4 on x, with a
@@ -374,11 +334,11 @@ for {set k 0} {$k <= $mirror_nf} {incr k} {
         source_to_ring $mirror $k
     } else {
         set kind [string index $mirror_pattern [expr {$k / 2 - 1}]]
-        draw_via 1 [stripe $mirror $k] $mirror_track($kind)
+        via 1 [stripe $mirror $k] $mirror_track($kind)
     }
 }
 foreach kind {A B} {
-    hwire metal2 [expr {[stripe $mirror 2] - 0.3}] [expr {[stripe $mirror [expr {$mirror_nf - 2}]] + 0.3}] \
+    horizontal_wire metal2 [expr {[stripe $mirror 2] - 0.3}] [expr {[stripe $mirror [expr {$mirror_nf - 2}]] + 0.3}] \
         $mirror_track($kind) $track
 }
 
@@ -388,26 +348,26 @@ foreach {j k} [list 0 0 $last_finger $mirror_nf] {
     # dummy gate to its outer stripe
     set x [stripe $mirror $k]
     set gate [finger $mirror $j]
-    draw_rect metal1 [expr {min($x, $gate) - 0.115}] [expr {$top - 0.63}] \
+    rectangle metal1 [expr {min($x, $gate) - 0.115}] [expr {$top - 0.63}] \
         [expr {max($x, $gate) + 0.115}] [expr {$top - 0.4}]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$top - 0.9}] [expr {$x + 0.115}] [expr {$top - 0.4}]
+    rectangle metal1 [expr {$x - 0.115}] [expr {$top - 0.9}] [expr {$x + 0.115}] [expr {$top - 0.4}]
 }
-draw_stack 1 3 $d_spine $d_strap
-draw_via 2 $d_spine $mirror_track(A)
-draw_via 2 $x_spine $mirror_track(B)
-vwire metal3 $d_spine [expr {$mirror_track(A) - 0.3}] [expr {$drain_track(upper,B) + 0.3}] $spine
-draw_stack 1 3 $x_spine $x_strap
-vwire metal3 $x_spine [expr {$x_strap - 0.3}] [expr {$drain_track(upper,A) + 0.3}] $spine
+via_stack 1 3 $d_spine $d_strap
+via 2 $d_spine $mirror_track(A)
+via 2 $x_spine $mirror_track(B)
+vertical_wire metal3 $d_spine [expr {$mirror_track(A) - 0.3}] [expr {$drain_track(upper,B) + 0.3}] $spine
+via_stack 1 3 $x_spine $x_strap
+vertical_wire metal3 $x_spine [expr {$x_strap - 0.3}] [expr {$drain_track(upper,A) + 0.3}] $spine
 
 # SUPPLY TIES
 # vdd runs from the M7 ring up the left edge to the tail's ring, and vss from
 # the M6 ring to the mirror's ring, each along a side without metal.
 set vdd_x [dict get $load x1]
 set vdd_y [dict get $tail y1]
-vwire metal1 $vdd_x [dict get $load y1] [expr {$vdd_y + 0.115}] 0.23
-hwire metal1 [expr {$vdd_x - 0.115}] [expr {[dict get $tail x1] + 0.5}] $vdd_y 0.23
+vertical_wire metal1 $vdd_x [dict get $load y1] [expr {$vdd_y + 0.115}] 0.23
+horizontal_wire metal1 [expr {$vdd_x - 0.115}] [expr {[dict get $tail x1] + 0.5}] $vdd_y 0.23
 set vss_x [dict get $stage x1]
-vwire metal1 $vss_x [dict get $stage y1] [expr {[dict get $mirror y1] + 0.115}] 0.23
+vertical_wire metal1 $vss_x [dict get $stage y1] [expr {[dict get $mirror y1] + 0.115}] 0.23
 
 # NULLING RESISTOR
 # x leaves the bottom end on metal3 in the gap under the pair, and nz the top
@@ -418,9 +378,9 @@ set nulling [place_cell nulling sky130_fd_pr__res_high_po_1p41 [expr {$inn_x + 2
     [expr {$x_end - 1.645}] [list l $nulling_l]]
 set nulling_x [centre_x $nulling]
 set nz_end [expr {[centre_y $nulling] + $nulling_l / 2.0 + 1}]
-draw_stack 1 3 $nulling_x $x_end
-hwire metal3 [expr {$x_spine - 0.3}] [expr {$nulling_x + 0.3}] $x_end $spine
-draw_stack 1 4 $nulling_x $nz_end
+via_stack 1 3 $nulling_x $x_end
+horizontal_wire metal3 [expr {$x_spine - 0.3}] [expr {$nulling_x + 0.3}] $x_end $spine
+via_stack 1 4 $nulling_x $nz_end
 
 # MILLER CAPACITOR
 # MIM units are stacked in a column over the end of M6. Their top plates are
@@ -438,40 +398,33 @@ for {set i 0} {$i < $miller_units} {incr i} {
 set plate_x [expr {$miller_x + $miller_side / 2.0 + 0.93}]
 set strip_x [expr {$plate_x + $miller_side / 2.0 + 0.67}]
 for {set i 1} {$i < $miller_units} {incr i} {
-    draw_rect metal4 [expr {$plate_x - $miller_side / 2.0}] [expr {[dict get $caps([expr {$i - 1}]) y2] - 0.5}] \
+    rectangle metal4 [expr {$plate_x - $miller_side / 2.0}] [expr {[dict get $caps([expr {$i - 1}]) y2] - 0.5}] \
         [expr {$plate_x + $miller_side / 2.0 - 1.5}] [expr {[dict get $caps($i) y1] + 0.5}]
 }
-hwire metal4 [expr {$nulling_x - 0.3}] [expr {$plate_x - $miller_side / 2.0}] $nz_end 0.8
+horizontal_wire metal4 [expr {$nulling_x - 0.3}] [expr {$plate_x - $miller_side / 2.0}] $nz_end 0.8
 set top_cap $caps([expr {$miller_units - 1}])
-vwire metal4 $strip_x [expr {$out_y - 0.3}] [expr {[dict get $top_cap y1] + 1}] 0.48
-hwire metal2 [expr {[stripe $cascode 1] - 0.3}] \
+vertical_wire metal4 $strip_x [expr {$out_y - 0.3}] [expr {[dict get $top_cap y1] + 1}] 0.48
+horizontal_wire metal2 [expr {[stripe $cascode 1] - 0.3}] \
     [expr {max($strip_x, [stripe $stage [expr {$stage_nf - 1}]]) + 0.3}] $out_y $track
-draw_stack 2 4 $strip_x $out_y
+# The metal4 strip is narrower than a stack's metal4 pad, so the last via goes
+# on alone.
+via_stack 2 3 $strip_x $out_y
+via 3 $strip_x $out_y
 
 # LABELS
-set ports {inp inn out vbp vbpc vdd vss}
 set probe_y [expr {$pair_y - 2.5}]
-pin inp metal2 $inp_x $channel(middle)
-pin inn metal2 $inn_x $channel(middle)
-pin out metal4 $strip_x [expr {$out_y + 2}]
-pin vbp metal3 $vbp_x [expr {($vbp_low + $vbp_high) / 2.0}]
-pin vbpc metal1 [finger $cascode 2] $vbpc_y
-pin vdd metal1 $vdd_x [expr {$row_top + 1.5}]
-pin vss metal1 $vss_x [expr {$row_top + 1.5}]
-pin tail metal3 [lindex $tail_spines 0] [expr {$tail_track(lower) + 2}]
-pin x metal3 $x_spine $probe_y
-pin d metal3 $d_spine $probe_y
-pin cas metal2 [expr {[dict get $load x2] + $load_gap / 2.0}] $cas_y
-pin nz metal4 [expr {$nulling_x + 2}] $nz_end
-
-set index 1
-foreach name $ports {
-    port $name make $index
-    port $name class inout
-    incr index
-}
-port vdd use power
-port vss use ground
+pin inp metal2 $inp_x $channel(middle) 1 inout
+pin inn metal2 $inn_x $channel(middle) 2 inout
+pin out metal4 $strip_x [expr {$out_y + 2}] 3 inout
+pin vbp metal3 $vbp_x [expr {($vbp_low + $vbp_high) / 2.0}] 4 inout
+pin vbpc metal1 [finger $cascode 2] $vbpc_y 5 inout
+pin vdd metal1 $vdd_x [expr {$row_top + 1.5}] 6 inout power
+pin vss metal1 $vss_x [expr {$row_top + 1.5}] 7 inout ground
+label_at tail metal3 [lindex $tail_spines 0] [expr {$tail_track(lower) + 2}]
+label_at x metal3 $x_spine $probe_y
+label_at d metal3 $d_spine $probe_y
+label_at cas metal2 [expr {[dict get $load x2] + $load_gap / 2.0}] $cas_y
+label_at nz metal4 [expr {$nulling_x + 2}] $nz_end
 
 # SAVE
 select clear

@@ -23,19 +23,13 @@ set capside 4.5
 
 set gap 1.0         ;# between neighbouring guard-ring centre lines
 set pitch 0.5       ;# routing track pitch
-set half 0.13       ;# half the width of every metal1 and metal2 wire
+set wire 0.26       ;# width of every metal1 and metal2 wire
 set well 0.265      ;# nwell beyond an n-tap ring centre line
 
 # PROCS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
+# Metal1 runs north-south and metal2 east-west, so every via1 is a turned_via,
+# with each metal's longer enclosure along its own wire.
+source [file join [file dirname [info script]] draw.tcl]
 
 # One finger in its own guard ring, with metal1 on the ring's left side. The
 # ring's lower left corner lands on (x, y). The gate pad faces the middle channel.
@@ -43,7 +37,7 @@ proc place {name x y gate} {
     global size dev
     lassign $size($name) type w l
     set top [expr {$gate eq "top"}]
-    box values [um $x] [um $y] [um $x] [um $y]
+    box values [microns $x] [microns $y] [microns $x] [microns $y]
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 \
         guard 1 topc $top botc [expr {!$top}] viagl 100
     lassign [cellname property [instance list celldef $name] FIXED_BBOX] x0 y0 x1 y1
@@ -59,24 +53,6 @@ proc place {name x y gate} {
     set dev($name,gate) [expr {$top ? $y + $height - 0.5 : $y + 0.5}]
 }
 
-proc vline {x y0 y1} {
-    global half
-    rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc hline {y x0 x1} {
-    global half
-    rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# Metal1 runs on north-south, metal2 east-west, so each gets its 0.085 um
-# via enclosure along its own wire.
-proc via {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-}
-
 proc terminal {name side} {
     global dev
     switch $side {
@@ -89,11 +65,11 @@ proc terminal {name side} {
 
 # Vertical metal1 from a device terminal to a track, with its via
 proc drop {name side track} {
-    global dev
+    global dev wire
     set x [terminal $name $side]
     set y [expr {$side eq "gate" ? $dev($name,gate) : $dev($name,y)}]
-    vline $x $y $track
-    via $x $track
+    vertical_wire metal1 $x $y $track $wire
+    turned_via 1 $x $track
 }
 
 proc between {left right} {
@@ -103,10 +79,11 @@ proc between {left right} {
 
 # Vertical metal1 in the gap between two columns, joined to each listed track
 proc riser {x args} {
+    global wire
     set tracks [lsort -real $args]
-    vline $x [lindex $tracks 0] [lindex $tracks end]
+    vertical_wire metal1 $x [lindex $tracks 0] [lindex $tracks end] $wire
     foreach y $tracks {
-        via $x $y
+        turned_via 1 $x $y
     }
 }
 
@@ -118,21 +95,13 @@ proc highest {args} {
 # A stage output: the pfet and nfet drains joined by a metal1 riser in the gap
 # between two columns, which also reaches the middle channel at one level.
 proc output {net pfet nfet left right level} {
-    global top bottom middle riser
+    global top bottom middle riser wire
     drop $pfet right $top(signal)
     drop $nfet right $bottom(signal)
     set riser($net) [between $left $right]
     riser $riser($net) $top(signal) $middle($level) $bottom(signal)
-    hline $top(signal) [terminal $pfet right] $riser($net)
-    hline $bottom(signal) [terminal $nfet right] $riser($net)
-}
-
-proc pin {name index x y use class} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c metal2
-    port $name make $index
-    port $name class $class
-    port $name use $use
+    horizontal_wire metal2 [terminal $pfet right] $riser($net) $top(signal) $wire
+    horizontal_wire metal2 [terminal $nfet right] $riser($net) $bottom(signal) $wire
 }
 
 # NMOS ROW
@@ -164,7 +133,7 @@ foreach {upper lower} $columns {
 place M14 $column(M14) $rowP bottom
 place M15 [expr {$dev(M14,right) + $gap}] $rowP bottom
 
-rect nwell [expr {$dev(M3,left) - $well}] [expr {$rowP - $well}] \
+rectangle nwell [expr {$dev(M3,left) - $well}] [expr {$rowP - $well}] \
     [expr {$dev(M14,right) + $well}] [expr {$dev(M1,top) + $well}]
 
 set top(signal) [expr {[highest M1 M3 M6 M7 M10 M12] + $pitch}]
@@ -180,23 +149,19 @@ set signal(com) [expr {$signal(in) + $pitch}]
 # bottom plate reaches vss through a metal3 tab down the left side.
 set capx [expr {$dev(M5,left) + 3.18}]
 set capy [expr {$middle(low) + 4.0}]
-box values [um [expr {$capx - 3.18}]] [um [expr {$capy - 2.45}]] \
-    [um [expr {$capx - 3.18}]] [um [expr {$capy - 2.45}]]
+box values [microns [expr {$capx - 3.18}]] [microns [expr {$capy - 2.45}]] \
+    [microns [expr {$capx - 3.18}]] [microns [expr {$capy - 2.45}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $capside l $capside
 
 set rampx [expr {$dev(M5,right) - 0.43}]
-rect metal4 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.25}] [expr {$rampx + 0.3}] [expr {$capy - 1.9}]
-rect metal3 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.3}] [expr {$rampx + 0.3}] [expr {$middle(low) + 0.3}]
-box values [um [expr {$rampx - 0.2}]] [um [expr {$middle(low) - 0.2}]] \
-    [um [expr {$rampx + 0.2}]] [um [expr {$middle(low) + 0.2}]]
-sky130::via3_draw
-sky130::via2_draw
+rectangle metal4 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.25}] [expr {$rampx + 0.3}] [expr {$capy - 1.9}]
+rectangle metal3 [expr {$rampx - 0.3}] [expr {$middle(low) - 0.3}] [expr {$rampx + 0.3}] [expr {$middle(low) + 0.3}]
+via_area 3 [expr {$rampx - 0.2}] [expr {$middle(low) - 0.2}] [expr {$rampx + 0.2}] [expr {$middle(low) + 0.2}]
+via_area 2 [expr {$rampx - 0.2}] [expr {$middle(low) - 0.2}] [expr {$rampx + 0.2}] [expr {$middle(low) + 0.2}]
 
 set vssx [expr {$dev(M5,left) + 0.5}]
-rect metal3 [expr {$vssx - 0.3}] [expr {$bottom(vss) - 0.3}] [expr {$vssx + 0.3}] [expr {$capy - 2.3}]
-box values [um [expr {$vssx - 0.2}]] [um [expr {$bottom(vss) - 0.2}]] \
-    [um [expr {$vssx + 0.2}]] [um [expr {$bottom(vss) + 0.2}]]
-sky130::via2_draw
+rectangle metal3 [expr {$vssx - 0.3}] [expr {$bottom(vss) - 0.3}] [expr {$vssx + 0.3}] [expr {$capy - 2.3}]
+via_area 2 [expr {$vssx - 0.2}] [expr {$bottom(vss) - 0.2}] [expr {$vssx + 0.2}] [expr {$bottom(vss) + 0.2}]
 
 # SUPPLIES AND TIES
 foreach name {M1 M3 M6 M10 M12} {
@@ -205,17 +170,15 @@ foreach name {M1 M3 M6 M10 M12} {
 foreach name {M1 M3 M6 M7 M10 M12} {
     drop $name ring $top(vdd)
 }
-via [terminal M14 ring] $top(vdd)
-hline $top(vdd) [terminal M3 ring] [terminal M14 ring]
-
+turned_via 1 [terminal M14 ring] $top(vdd)
+horizontal_wire metal2 [terminal M3 ring] [terminal M14 ring] $top(vdd) $wire
 foreach name {M2 M5 M8 M9 M11 M13} {
     drop $name left $bottom(vss)
 }
 foreach name {M2 M4 M5 M8 M9 M11 M13 M15} {
     drop $name ring $bottom(vss)
 }
-hline $bottom(vss) [terminal M5 ring] [terminal M15 ring]
-
+horizontal_wire metal2 [terminal M5 ring] [terminal M15 ring] $bottom(vss) $wire
 # SELECT INVERTER
 drop M1 gate $middle(high)
 drop M2 gate $middle(high)
@@ -225,20 +188,19 @@ output selb M1 M2 M1 M6 high
 drop M5 gate $middle(high)
 drop M5 right $bottom(tail)
 drop M4 left $bottom(tail)
-hline $bottom(tail) [terminal M5 right] [terminal M4 left]
+horizontal_wire metal2 [terminal M5 right] [terminal M4 left] $bottom(tail) $wire
 drop M3 gate $middle(high)
 drop M4 gate $middle(high)
-hline $middle(high) [terminal M3 gate] [terminal M1 gate]
+horizontal_wire metal2 [terminal M3 gate] [terminal M1 gate] $middle(high) $wire
 output ramp M3 M4 M3 M1 low
-hline $middle(low) $rampx [terminal M7 gate]
-
+horizontal_wire metal2 $rampx [terminal M7 gate] $middle(low) $wire
 # READY GATE
 drop M6 gate $middle(high)
 drop M9 gate $middle(high)
-hline $middle(high) $riser(selb) [terminal M6 gate]
+horizontal_wire metal2 $riser(selb) [terminal M6 gate] $middle(high) $wire
 drop M6 right $top(stack)
 drop M7 left $top(stack)
-hline $top(stack) [terminal M6 right] [terminal M7 left]
+horizontal_wire metal2 [terminal M6 right] [terminal M7 left] $top(stack) $wire
 drop M7 gate $middle(low)
 drop M8 gate $middle(low)
 drop M8 right $bottom(signal)
@@ -247,7 +209,7 @@ output ready M7 M9 M7 M10 high
 # GATE DRIVERS
 drop M10 gate $middle(high)
 drop M11 gate $middle(high)
-hline $middle(high) $riser(ready) [terminal M10 gate]
+horizontal_wire metal2 $riser(ready) [terminal M10 gate] $middle(high) $wire
 output gate_p M10 M11 M10 M12 low
 drop M12 gate $middle(low)
 drop M13 gate $middle(low)
@@ -257,16 +219,15 @@ output gate_n M12 M13 M12 M14 high
 # Gates come in from the middle channel below, in and com leave above, so the
 # signal wires never run beside a gate line.
 drop M14 gate $middle(low)
-hline $middle(low) $riser(gate_p) [terminal M14 gate]
+horizontal_wire metal2 $riser(gate_p) [terminal M14 gate] $middle(low) $wire
 drop M15 gate $middle(high)
-hline $middle(high) $riser(gate_n) [terminal M15 gate]
+horizontal_wire metal2 $riser(gate_n) [terminal M15 gate] $middle(high) $wire
 drop M14 left $signal(in)
 drop M15 left $signal(in)
-hline $signal(in) [terminal M14 left] [terminal M15 left]
+horizontal_wire metal2 [terminal M14 left] [terminal M15 left] $signal(in) $wire
 drop M14 right $signal(com)
 drop M15 right $signal(com)
-hline $signal(com) [terminal M14 right] [terminal M15 right]
-
+horizontal_wire metal2 [terminal M14 right] [terminal M15 right] $signal(com) $wire
 # SELECT AND BIAS STUBS
 # sel goes down on metal3 to the south edge, where the top level's select bus
 # passes. vbn leaves west on metal2, because metal3 under the delay capacitor
@@ -274,23 +235,16 @@ hline $signal(com) [terminal M14 right] [terminal M15 right]
 set south -0.3
 set west [expr {$dev(M5,left) - 0.3}]
 set x [terminal M1 gate]
-box values [um [expr {$x - 0.14}]] [um [expr {$middle(high) - 0.14}]] \
-    [um [expr {$x + 0.14}]] [um [expr {$middle(high) + 0.14}]]
-sky130::via2_draw
-rect metal3 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$middle(high) + 0.15}]
-hline $middle(high) $west [terminal M5 gate]
-
+via 2 $x $middle(high)
+rectangle metal3 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$middle(high) + 0.15}]
+horizontal_wire metal2 $west [terminal M5 gate] $middle(high) $wire
 # PORTS
-pin in 1 [terminal M15 left] $signal(in) signal input
-pin com 2 [terminal M15 right] $signal(com) signal inout
-box values [um [expr {$x - 0.1}]] [um $south] [um [expr {$x + 0.1}]] [um [expr {$south + 0.2}]]
-label sel c metal3
-port sel make 3
-port sel class input
-port sel use signal
-pin vbn 4 [expr {$west + 0.1}] $middle(high) signal input
-pin vdd 5 [terminal M14 ring] $top(vdd) power inout
-pin vss 6 [terminal M15 ring] $bottom(vss) ground inout
+pin in metal2 [terminal M15 left] $signal(in) 1 input signal
+pin com metal2 [terminal M15 right] $signal(com) 2 inout signal
+pin sel metal3 $x [expr {$south + 0.1}] 3 input signal
+pin vbn metal2 [expr {$west + 0.1}] $middle(high) 4 input signal
+pin vdd metal2 [terminal M14 ring] $top(vdd) 5 inout power
+pin vss metal2 [terminal M15 ring] $bottom(vss) 6 inout ground
 
 # SAVE
 cellname delete (UNNAMED)
