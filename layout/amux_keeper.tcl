@@ -121,10 +121,9 @@ horizontal_wire metal1 [expr {[terminal M5 drain] - $half}] [expr {[terminal M9 
 
 # SELECTS
 # Each select runs north on metal2 from the south edge over its nfet's gate pad
-# to its pfet's gate pad. The via1's longer enclosure runs along the metal2 wire
-# on both levels here (the kit's via on metal2, turned_via on com's horizontal
-# metal2 below), so that the metal1 never reaches towards the source and drain
-# strips.
+# to its pfet's gate pad. Its vias are the kit's, whose metal2 reaches further
+# north and south, along the select line; com's via below is a turned_via,
+# whose metal2 reaches further east and west, along com's wire.
 foreach pfet {M1 M2 M3 M4} nfet {M5 M6 M7 M8} {
     set x [terminal $nfet gate]
     vertical_wire metal2 $x 0 $dev($pfet,gate) $wire
