@@ -353,33 +353,32 @@ save amux4
 gds write amux4.gds
 
 # LEF ABSTRACT
-# `lef write -hide` writes each pin's own shape and, for each layer, one
-# obstruction over the extent of that layer's geometry with the pins cut out,
-# so that a chip router can't drop a wire between the macro's nets. metal3 and
-# metal4 reach the outline through the supply rings, but li1, metal1 and metal2
-# stop 1 to 7 um inside it, which would leave a routable band round the macro.
-# A speck of each of those layers in two opposite corners of the outline
-# stretches its extent to the whole outline. The specks are painted after the
-# layout is saved and written to GDS, and the script quits without saving, so
-# they exist in the abstract only. The corners lie on the outer vss ring, where
-# none of these layers is drawn (the leaves all sit inside the rings), so no
-# speck touches a net; the script stops if the top cell has one of them there.
-# The macro draws no metal5, which is left open to the chip.
+# lef write -hide obstructs each layer over the extent of what it holds, pins
+# cut out. li1, metal1 and metal2 stop short of the outline, so a speck of each
+# in two opposite corners stretches them to it, and specks of metal5 at the
+# corners of the OTA's p-tap ring keep the chip's metal5 off the OTA. The
+# specks are painted after the GDS is written and never saved. The corners lie
+# on the outer vss ring, which holds none of these layers, and a speck that
+# would land on drawn metal stops the script.
 select top cell
 lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
 select clear
+set specks {}
 foreach layer {locali metal1 metal2} {
-    foreach {a b} [list $x0 $y0 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]] {
-        box values [microns $a] [microns $b] [microns [expr {$a + 0.2}]] [microns [expr {$b + 0.2}]]
-        select area $layer
-        set found [lindex [what -list] 0]
-        select clear
-        if {[llength $found] > 0} {
-            error "the LEF cover's corner at $a $b already holds $found"
-        }
-        paint $layer
-    }
+    lappend specks $layer $x0 $y0 $layer [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
 }
+lappend specks metal5 $tap_x0 $tap_y0 metal5 [expr {$tap_x1 - 0.2}] [expr {$tap_y1 - 0.2}]
+foreach {layer a b} $specks {
+    box values [microns $a] [microns $b] [microns [expr {$a + 0.2}]] [microns [expr {$b + 0.2}]]
+    select area $layer
+    set found [lindex [what -list] 0]
+    select clear
+    if {[llength $found] > 0} {
+        error "the LEF cover's corner at $a $b already holds $found"
+    }
+    paint $layer
+}
+puts "metal5 obstruction: $tap_x0 $tap_y0 $tap_x1 $tap_y1"
 file mkdir ../lef
 lef write ../lef/amux4.lef -hide
 quit -noprompt
