@@ -26,6 +26,12 @@ lbreak out inn 1e6
 cbreak inject inn 1
 vinject inject 0 dc 0 ac 1
 
+* SOLVER
+* The default sparse solver keeps the pivot order that it chose at the first
+* frequency, and on the extracted OTA at sf 125 C 1.98 V that order garbled the
+* response above 10 kHz. KLU gives the same figures where both are sane.
+.option klu
+
 .control
 save out inn
 ac dec 50 1 1g

@@ -89,10 +89,11 @@ def report(config_path=CONFIG, values_path=VALUES):
         body.append(cells)
     header = ["Corner"] + [f"{row} {condition}".rstrip() for row, condition in columns]
 
+    source = "each cell's extracted layout" if config.get("library", {}).get("layout") else "the schematics"
     day = datetime.fromtimestamp(Path(values_path).stat().st_mtime, timezone.utc).date()
     lines = ["Corner crossings", "================", "",
              "Typed out by ``crossings/report.py`` from the run of ``signoff run crossings/crossings.toml`` "
-             f"on {day}, which ``{COMMAND}`` makes. The figures are from the schematics.", "",
+             f"on {day}, which ``{COMMAND}`` makes. The figures are from {source}.", "",
              "Limits", "------", ""]
     lines += table(["Row", "Block and figure", "Limit"],
                    [[name, spec["about"], limit_text(spec)] for name, spec in specs.items()])

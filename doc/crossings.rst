@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Typed out by ``crossings/report.py`` from the run of ``signoff run crossings/crossings.toml`` on 2026-12-25, which ``make crossings`` makes. The figures are from the schematics.
+Typed out by ``crossings/report.py`` from the run of ``signoff run crossings/crossings.toml`` on 2026-12-25, which ``make crossings`` makes. The figures are from each cell's extracted layout.
 
 Limits
 ------
@@ -27,6 +27,9 @@ Limits
    * - phase_margin
      - amux_ota: phase margin with the 2 pF load
      - at least 55 deg
+   * - phase_margin_goal
+     - amux_ota: phase margin with the 2 pF load, the project's own bar
+     - at least 66 deg
    * - pair_margin
      - amux_ota: input pair Vsd above its saturation voltage
      - at least 0 mV
@@ -52,6 +55,7 @@ Figures
      - idle_headroom
      - first_selection
      - phase_margin
+     - phase_margin_goal
      - pair_margin vin=0.2
      - pair_margin vin=0.6
      - tail_margin vin=0.2
@@ -59,185 +63,200 @@ Figures
      - bias_margin
      - ibias_pin
    * - ss_cold_lv (ss, -40 C, 1.62 V, res and cap high)
-     - 0.004801
-     - 70.05
-     - 1040
-     - 758.1
-     - 83.44
-     - 425.3
+     - 0.06215
+     - 64.99
+     - 1039
+     - 1017
+     - 96.42
+     - 96.42
+     - 425.4
      - 813.7
-     - 497.8
-     - 110.2
-     - 74.61
-     - 1.045
+     - 497.5
+     - 109.8
+     - 56.46
+     - 1.07
    * - ss_cold_hv (ss, -40 C, 1.98 V, res and cap high)
-     - 0.05304
-     - 82.04
+     - 0.1273
+     - 73.63
      - 1399
-     - 767.1
-     - 83.43
+     - 1023
+     - 96.22
+     - 96.22
      - 425.4
      - 813.9
-     - 857.5
-     - 469.4
-     - 78.3
-     - 1.045
+     - 857.2
+     - 469
+     - 77.55
+     - 1.07
    * - ff_hot_lv (ff, 125 C, 1.62 V, res and cap low)
-     - 10.56
-     - 30.55
+     - 10.65
+     - 32.59
      - 1108
-     - 488.7
-     - 60.72
+     - 610.3
+     - 72.86
+     - 72.86
      - 115
      - 499
-     - 931.9
-     - 548.5
-     - 87.64
-     - 0.8929
+     - 932.3
+     - 548.8
+     - 94.49
+     - 0.9102
    * - sf_cold_lv (sf, -40 C, 1.62 V)
-     - 0.004965
-     - 52.35
-     - 1041
-     - 649.6
-     - 77.95
-     - 494.8
-     - 882.2
-     - 469.9
-     - 83.49
-     - 71.83
-     - 0.9726
+     - 0.0623
+     - 52.84
+     - 1040
+     - 893.7
+     - 91.04
+     - 91.04
+     - 496.2
+     - 883.5
+     - 468.7
+     - 82.2
+     - 56.17
+     - 0.992
    * - sf_cold_hv (sf, -40 C, 1.98 V)
-     - 0.05835
-     - 62.34
+     - 0.1326
+     - 61.85
      - 1400
-     - 657.2
-     - 77.93
-     - 494.9
-     - 882.5
-     - 829.6
-     - 442.5
-     - 77.26
-     - 0.9726
+     - 897.4
+     - 90.86
+     - 90.86
+     - 496.3
+     - 883.8
+     - 828.4
+     - 441.2
+     - 75.78
+     - 0.992
    * - sf_hot_lv (sf, 125 C, 1.62 V)
-     - 13.14
-     - 39.1
-     - 1096
-     - 577
-     - 66.63
-     - 215.2
-     - 603.3
-     - 842.8
-     - 455.2
-     - 99.89
-     - 0.918
+     - 13.37
+     - 41.1
+     - 1097
+     - 825.5
+     - 79.57
+     - 79.57
+     - 216.5
+     - 604.7
+     - 841.6
+     - 454
+     - 98.44
+     - 0.9365
    * - sf_hot_hv (sf, 125 C, 1.98 V)
-     - 13.14
-     - 49.26
-     - 1455
-     - 582.4
-     - 66.61
-     - 215.2
-     - 603.3
-     - 1203
-     - 814.9
-     - 103
-     - 0.918
+     - 13.35
+     - 51.57
+     - 1457
+     - 834.6
+     - 79.68
+     - 79.68
+     - 216.5
+     - 604.6
+     - 1201
+     - 813.6
+     - 101.4
+     - 0.9365
    * - fs_cold_lv (fs, -40 C, 1.62 V)
-     - 0.005161
-     - 52.65
+     - 0.0625
+     - 49.01
      - 1052
-     - 632.3
-     - 77.61
-     - 327.4
-     - 713.4
-     - 584.3
-     - 198.8
-     - 78.45
-     - 1.028
+     - 869.9
+     - 89.98
+     - 89.98
+     - 326.1
+     - 712.1
+     - 585.6
+     - 200.1
+     - 79.11
+     - 1.052
    * - fs_cold_hv (fs, -40 C, 1.98 V)
-     - 0.05855
-     - 64.81
+     - 0.1328
+     - 58.96
      - 1411
-     - 643.6
-     - 77.59
-     - 327.5
-     - 713.6
-     - 944
-     - 558.3
-     - 81.86
-     - 1.028
+     - 878.6
+     - 90.12
+     - 90.12
+     - 326.2
+     - 712.3
+     - 945.3
+     - 559.6
+     - 82.34
+     - 1.052
    * - fs_hot_lv (fs, 125 C, 1.62 V)
-     - 5.019
-     - 37.75
+     - 4.922
+     - 37.21
      - 1103
-     - 470.5
-     - 66.49
-     - 49.83
-     - 435.6
-     - 955.6
-     - 570.3
-     - 104
-     - 0.9729
+     - 689.5
+     - 79.03
+     - 79.03
+     - 48.55
+     - 434.3
+     - 956.8
+     - 571.6
+     - 104.4
+     - 0.9963
    * - fs_hot_hv (fs, 125 C, 1.98 V)
-     - 5.015
-     - 49.61
+     - 4.901
+     - 48.44
      - 1462
-     - 479.3
-     - 66.47
-     - 49.81
-     - 435.6
-     - 1315
-     - 930
-     - 106.9
-     - 0.9729
+     - 702
+     - 79.16
+     - 79.16
+     - 48.53
+     - 434.3
+     - 1317
+     - 931.3
+     - 107.1
+     - 0.9963
    * - ss_cold_passives_low (ss, -40 C, 1.62 V, res and cap low)
-     - 0.004801
-     - 51.6
-     - 1039
-     - 546.9
-     - 70.74
+     - 0.06215
+     - 50.18
+     - 1038
+     - 783.2
+     - 83.24
+     - 83.24
      - 425.3
      - 813.7
-     - 497.8
-     - 110.2
-     - 75.76
-     - 0.9658
+     - 497.5
+     - 109.9
+     - 75.09
+     - 0.9881
    * - ss_hot_passives_low (ss, 125 C, 1.62 V, res and cap low)
-     - 6.077
-     - 35.24
-     - 1090
-     - 584.6
-     - 59.46
+     - 6.002
+     - 36
+     - 1093
+     - 632.2
+     - 71.78
+     - 71.78
      - 147.2
      - 536.3
-     - 869.4
-     - 480.8
-     - 71.25
-     - 0.9072
+     - 869
+     - 480.5
+     - 76.46
+     - 0.929
    * - ff_cold_passives_high (ff, -40 C, 1.98 V, res and cap high)
-     - 0.06487
-     - 67.4
-     - 1415
-     - 734.9
-     - 84.34
+     - 0.1391
+     - 65.01
+     - 1414
+     - 994.4
+     - 96.95
+     - 96.95
      - 393.2
      - 777.2
-     - 919.9
-     - 536.4
-     - 79.83
-     - 1.035
+     - 920.3
+     - 536.7
+     - 79.68
+     - 1.056
    * - ff_hot_passives_high (ff, 125 C, 1.98 V, res and cap high)
-     - 10.56
-     - 53.8
+     - 10.63
+     - 54.89
      - 1468
-     - 593.4
-     - 73.24
+     - 869.4
+     - 86.18
+     - 86.18
      - 115
      - 499
      - 1292
-     - 908.2
-     - 104.9
-     - 0.9849
+     - 908.5
+     - 104.6
+     - 1.005
 
 Misses
 ------

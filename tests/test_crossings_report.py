@@ -60,6 +60,17 @@ def test_misses_are_marked_on_either_corner(tmp_path, slow, fast, missed):
     assert "ss, -40 C, 1.62 V" in text and "res and cap high" in text
 
 
+@pytest.mark.parametrize("library, source", [
+    ("", "from the schematics"),
+    ('[library]\nlayout = "build/layout/{cell}.mag"\n', "from each cell's extracted layout"),
+])
+def test_source_of_the_figures_follows_the_configuration(tmp_path, library, source):
+    config, values = write(tmp_path, ["dead_time,slow,25,ns,layout", "dead_time,fast,25,ns,layout",
+                                      "pin_leakage,slow,1,nA,layout", "pin_leakage,fast,1,nA,layout"])
+    config.write_text(CONFIG + library)
+    assert f"The figures are {source}." in report.report(config, values)
+
+
 # MISSING AND GARBLED INPUT
 def test_missing_corner_fails(tmp_path):
     config, values = write(tmp_path, ["dead_time,slow,25,ns,schematic", "pin_leakage,slow,1,nA,schematic",
