@@ -19,6 +19,16 @@ Buffer amplifier
 
 - The nulling resistor had W = 1 um, which is not a drawn width of res_high_po, so it could not be drawn. It is now 1.41 um wide.
 
+Buffer damping
+--------------
+
+At ff_hot the drawn buffer had 59.8 degrees of phase margin with the 2 pF load, fed through the on channel, and on the falling 0.6 V to 0.2 V step it undershot 22 mV and rang back through +1.95 mV before it settled at 487 ns. We set a bar of our own at 66 degrees (row phase_margin_goal) and took it from the Miller capacitor and the nulling resistor first.
+
+- On the schematics at ff_hot (``signoff sim signoff/amux4.toml loop --corner ff_hot --schematic`` with the OTA's netlist edited), the 4.4 pF capacitor gave 54.8, 60.1 and 64.8 degrees with a nulling resistor of 16, 24 and 32 um, and four 27 um units (5.8 pF) gave 64.5, 70.8 and 76.5 degrees. The resistor's left-half-plane zero does most of the work, but a long resistor with the small capacitor raised the crossover instead (4.0 MHz at 48 um), and at 40 um it still left 9.9 mV of undershoot on the falling step. The settling bench on the same netlists put every design with 5.4 pF or more and 28 um or more below 8 mV of undershoot at ff_hot with no ring back through the band, and under 730 ns at ss_cold.
+- We chose three MIM units at the largest drawn side, 30 um (5.4 pF), and a 32 um resistor, which keep the OTA's floor plan (9 um taller) where a fourth unit would have added a 29 um row. On the extracted cells the phase margin is now 73.0 degrees at ff_hot and 83.9 to 96.4 degrees at the other corners, and 71.8 degrees at the lowest of the fifteen crossings (ss 125 C 1.62 V with low passives, ``make crossings``). At ff_hot the falling step undershoots 6.5 mV and recovers without ringing (407 ns), and the slowest settling is 712 ns at ss_cold, under the 1 us stretch (``settling --corner ff_hot`` and ``--corner ss_cold``). The DC error at ff_cold is 2.40 mV with the combined pfet mismatch constant and 2.78 mV with the binned one (``dc_error --corner ff_cold`` and ``sensitivity/pfet_mismatch.toml``, 40 samples each), both under 3 mV.
+- We added nothing to the mirror. A keep-alive current large enough to hold its gate node up during the slew grows the mirror's offset past the 3 mV stretch, and a clamp on d that carries no current at rest at every corner needs a reference that tracks the mirror's own Vgs. With the slower slew the undershoot that the mirror's recovery leaves fell from 22 mV to 6.5 mV and no longer rings, so the model carries what is left (below).
+- The loop benches read 73.5 degrees at ff_hot with ngspice's default sparse solver and 73.0 degrees with KLU. At sf 125 C 1.98 V the sparse solver gave a loop gain that jumped by 10 dB from point to point above 10 kHz and a phase margin of 0 degrees, because it keeps the pivot order that it chose at 1 Hz, where the loop break's 1 MH and 1 F swamp every other element. The same deck swept from 1 kHz, or solved with KLU, gave 79.7 degrees. Every loop deck now solves with KLU.
+
 Idle common node
 ----------------
 
