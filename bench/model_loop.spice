@@ -31,7 +31,6 @@ foreach vin @INPUTS@
   meas ac phase_unity find loop_phase when loop_db=0
   let pm_deg = 180 + phase_unity
   let gbw_mhz = f_unity/1e6
-  wrdata loop_{$vin}.txt loop
   echo "loop vin=$vin gbw_mhz=$&gbw_mhz pm_deg=$&pm_deg"
   destroy all
 end

@@ -1,4 +1,4 @@
-amux4 model: buffer offset, transconductances, tail capacitance and slew rate
+amux4 model: buffer offset, transconductances, rest voltages and slew rate
 
 .include bench/conditions.spice
 
@@ -26,11 +26,6 @@ einp inp_copy 0 inp 0 1
 xpair x_copy inp_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8 @PAIR@
 xmirror d_copy d_copy 0 0 sky130_fd_pr__nfet_01v8 @MIRROR@
 
-* TAIL AND MIRROR PROBES
-* Test currents into the tail and the mirror's gate, off but for the ac runs.
-itail 0 xota.tail dc 0 ac 1
-imirror 0 xota.d dc 0 ac 0
-
 .control
 * OPERATING POINTS
 foreach vin @INPUTS@
@@ -42,24 +37,11 @@ foreach vin @INPUTS@
   let id_pair_ua = 1e6 * abs(@m.xpair.msky130_fd_pr__pfet_01v8[id])
   let id_mirror_ua = 1e6 * abs(@m.xmirror.msky130_fd_pr__nfet_01v8[id])
   let tail_v = v(xota.tail)
-  echo "ota vin=$vin offset_mv=$&offset_mv gm_pair_us=$&gm_pair_us gm_mirror_us=$&gm_mirror_us id_pair_ua=$&id_pair_ua id_mirror_ua=$&id_mirror_ua tail_v=$&tail_v"
+  let d_v = v(xota.d)
+  let x_v = v(xota.x)
+  echo "ota vin=$vin offset_mv=$&offset_mv gm_pair_us=$&gm_pair_us gm_mirror_us=$&gm_mirror_us id_pair_ua=$&id_pair_ua id_mirror_ua=$&id_mirror_ua tail_v=$&tail_v d_v=$&d_v x_v=$&x_v"
   destroy all
 end
-
-* TAIL AND MIRROR CAPACITANCE
-* Each read at 100 MHz in the middle of the range, where it swamps the
-* conductance at its node, with one probe on at a time.
-alter vsrc dc = 0.4
-ac lin 1 100meg 100meg
-let tail_pf = 1e12 * imag(1 / v(xota.tail)) / (2 * pi * 100e6)
-set tail_value = "$&tail_pf"
-destroy all
-alter itail ac = 0
-alter imirror ac = 1
-ac lin 1 100meg 100meg
-let mirror_pf = 1e12 * imag(1 / v(xota.d)) / (2 * pi * 100e6)
-echo "nodes tail_pf=$tail_value mirror_pf=$&mirror_pf"
-destroy all
 
 * SLEW
 * Mean dV/dt between 20% and 80% of each step.

@@ -262,19 +262,37 @@ def noise_spectrum(path):
     return frequency, density
 
 
-def loop_response(path):
-    """Frequency and complex loop gain, as wrdata writes a complex vector."""
-    frequency, real, imaginary = columns(path, ("frequency", "real", "imaginary"))
-    return frequency, real + 1j * imaginary
-
-
 # BLOCK FIGURES
+def node_figures(output, voltages):
+    """dQ/dV between the buffer's nodes, one column for each driven node, and the second
+    stage's gm, the output conductance and the nulling resistor from the conductances."""
+    rows, columns = ("tail", "d", "x", "nz", "out"), ("inp", "tail", "d", "x", "nz", "out")
+    keys, units = rows * 2, ("pf",) * len(rows) + ("us",) * len(rows)
+    figures = {}
+    for column in columns:
+        tag = f"drive_{column}"
+        fields = ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units))
+        found = by_input(records(output, "model_nodes", tag, fields), "model_nodes", voltages, keys, units)
+        for voltage in voltages:
+            name = label(voltage)
+            for row in rows:
+                figures[f"cap_{row}_{column}_{name}_pf"] = found[f"{row}_{name}_pf"]
+            if column == "x":
+                figures[f"gm_stage_{name}_us"] = found[f"out_{name}_us"]
+            elif column == "nz":
+                # the resistor's current into x as nz is driven, which is -1 / R
+                if not found[f"x_{name}_us"] < 0:
+                    raise SimulationError(f"model_nodes: no conductance from nz to x at {voltage:g} V")
+                figures[f"null_{name}_kohm"] = -1e3 / found[f"x_{name}_us"]
+            elif column == "out":
+                figures[f"g_out_{name}_us"] = found[f"out_{name}_us"]
+    return figures
+
+
 def measure(voltages):
-    """Block figures at the run's corner, and the output noise spectrum and the loop gain at
-    each input."""
+    """Block figures at the run's corner, and the output noise spectrum at each input."""
     folder = run_folder()
-    for stale in ["settling.txt", "settling_ref.txt"] + [f"{kind}_{voltage:.2f}.txt" for voltage in voltages
-                                                          for kind in ("noise", "loop")]:
+    for stale in ["settling.txt", "settling_ref.txt"] + [f"noise_{voltage:.2f}.txt" for voltage in voltages]:
         (folder / stale).unlink(missing_ok=True)
     sizes = ota_sizes(setting("SIGNOFF_NETLIST"))
     listed = " ".join(f"{voltage:.2f}" for voltage in voltages)
@@ -293,17 +311,18 @@ def measure(voltages):
     # Buffer
     substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"])}
     output = simulate("model_ota", substitutions=substitutions)
-    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "tail")
-    units = ("mv", "us", "us", "ua", "ua", "v")
+    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "tail", "d", "x")
+    units = ("mv", "us", "us", "ua", "ua", "v", "v", "v")
     rows = records(output, "model_ota", "ota", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
     figures.update(by_input(rows, "model_ota", voltages, keys, units))
     figures.update(single(records(output, "model_ota", "slew", ("slew_rise_v_per_us", "slew_fall_v_per_us")), "slew"))
-    figures.update(single(records(output, "model_ota", "nodes", ("tail_pf", "mirror_pf")), "nodes"))
+
+    output = simulate("model_nodes", substitutions={"INPUTS": listed})
+    figures.update(node_figures(output, voltages))
 
     output = simulate("model_loop", substitutions={"INPUTS": listed})
     figures.update(by_input(records(output, "model_loop", "loop", ("vin", "gbw_mhz", "pm_deg")),
                             "model_loop", voltages, ("gbw", "pm"), ("mhz", "deg")))
-    loops = {voltage: loop_response(folder / f"loop_{voltage:.2f}.txt") for voltage in voltages}
 
     # Noise of the whole channel
     output = simulate("model_noise", substitutions={"INPUTS": listed})
@@ -313,4 +332,4 @@ def measure(voltages):
     # Whole chain, the settling bench itself
     simulate("settling")
     figures.update(settle.measure(folder))
-    return figures, spectra, loops
+    return figures, spectra

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
@@ -83,9 +82,9 @@ def leakage_error(clamp_current, core_resistance, com_current, path_resistance):
 
 
 # SWEEPS
-def sweep(frequency, values, kind, what):
+def sweep(frequency, values, what):
     """A frequency sweep from a block bench: matching, finite columns at rising frequencies."""
-    frequency, values = np.asarray(frequency, float), np.asarray(values, kind)
+    frequency, values = np.asarray(frequency, float), np.asarray(values, float)
     if frequency.size < 2 or frequency.shape != values.shape:
         raise FigureError(f"{what} needs matching frequency and value columns")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
@@ -98,7 +97,7 @@ def sweep(frequency, values, kind, what):
 # NOISE
 def integrated_noise(frequency, density, band=NOISE_BAND):
     """Rms of a noise density (V/rtHz) integrated over the band."""
-    frequency, density = sweep(frequency, density, float, "noise spectrum")
+    frequency, density = sweep(frequency, density, "noise spectrum")
     if np.any(density < 0):
         raise FigureError("noise spectrum is garbled")
     if frequency[0] > band[0] * 1.001 or frequency[-1] < band[1] * 0.999:
@@ -108,138 +107,193 @@ def integrated_noise(frequency, density, band=NOISE_BAND):
 
 
 # SETTLING
-class Loop:
-    """Loop gain of the buffer in unity gain, gain / (s (1 + a1 s + a2 s^2)): the Miller
-    integrator, then the second stage and the load as one second-order section."""
+NODES = ("tail", "d", "x", "nz", "out")
+EXPONENT_LIMIT = 50.0  # e-folds, far beyond any settled state
+MAX_EVALUATIONS = 100_000  # of the currents and their Jacobian, for one step response
 
-    def __init__(self, gain, a1, a2=0.0):
-        if not (gain > 0 and a1 > 0 and a2 >= 0 and all(map(math.isfinite, (gain, a1, a2)))):
-            raise FigureError(f"loop needs a positive gain and time constants, got {gain:g}, {a1:g}, {a2:g}")
-        self.gain, self.a1, self.a2 = gain, a1, a2
 
-    def __call__(self, s):
-        return self.gain / (s * (1 + self.a1 * s + self.a2 * s ** 2))
+class EvaluationLimit(Exception):
+    pass
+
+
+def exponential(argument):
+    """exp and its slope, with the argument capped. A trial step of the solver can reach
+    exponents far beyond any real state. The cap keeps them finite, so that the solver
+    rejects the step and shrinks it instead of stopping on an overflow."""
+    if argument > EXPONENT_LIMIT:
+        return math.exp(EXPONENT_LIMIT), 0.0
+    value = math.exp(argument)
+    return value, value
+
+
+class Buffer:
+    """The buffer in unity gain, with the node voltages tail, d, x, nz and out as states.
+
+    The charges are Q = C V + c_inp inp, with C and c_inp the measured dQ/dV of each node,
+    so that C dV/dt = I(V) - c_inp dinp/dt. With sp and sm the n UT of the pair and of the
+    mirror, the currents are
+
+        inp_side = Ip exp((tail - inp - vsg) / sp)     pair, tail to x
+        out_side = Ip exp((tail - out - vsg) / sp)     pair, tail to d
+        mirror   = Im exp((d - d0) / sm)               mirror, d to ground and x to ground
+        miller   = (x - nz) / R                        nulling resistor, x to nz
+        stage    = gm (x - x0) + gout (out - out0)     second stage and load, out to ground
+
+    and into the nodes
+
+        tail: It - inp_side - out_side    d: out_side - mirror    x: inp_side - mirror - miller
+        nz: miller                        out: -stage
+
+    Each pair and each half of the mirror is drawn alike, so the two halves share a law.
+    """
+
+    def __init__(self, tail_current, pair_current, pair_slope, source_gate, mirror_current, mirror_slope,
+                 d_rest, stage_gm, output_conductance, x_rest, out_rest, null_resistance,
+                 capacitance, input_capacitance):
+        scalars = (tail_current, pair_current, pair_slope, mirror_current, mirror_slope, stage_gm,
+                   output_conductance, null_resistance)
+        if not all(math.isfinite(value) and value > 0 for value in scalars):
+            raise FigureError(f"buffer needs positive currents, slopes, conductances and resistance, got {scalars}")
+        if not all(map(math.isfinite, (source_gate, d_rest, x_rest, out_rest))):
+            raise FigureError("buffer rest voltages are not finite")
+        capacitance = np.array(capacitance, float)
+        input_capacitance = np.array(input_capacitance, float)
+        if capacitance.shape != (5, 5) or input_capacitance.shape != (5,):
+            raise FigureError("buffer needs a 5 x 5 capacitance matrix and 5 input capacitances")
+        if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(input_capacitance))):
+            raise FigureError("buffer capacitances are not finite")
+        if np.any(np.diag(capacitance) <= 0):
+            raise FigureError("buffer capacitance matrix needs a positive diagonal")
+        if np.linalg.cond(capacitance) > 1e9:
+            raise FigureError("buffer capacitance matrix is singular")
+        self.tail_current, self.pair_current, self.pair_slope = tail_current, pair_current, pair_slope
+        self.source_gate = source_gate
+        self.mirror_current, self.mirror_slope, self.d_rest = mirror_current, mirror_slope, d_rest
+        self.stage_gm, self.output_conductance = stage_gm, output_conductance
+        self.x_rest, self.out_rest = x_rest, out_rest
+        self.null_resistance = null_resistance
+        self.capacitance, self.input_capacitance = capacitance, input_capacitance
+        self.inverse = np.linalg.inv(capacitance)
 
     @classmethod
-    def resonant(cls, gain, natural, quality):
-        """Second-order section of natural frequency (rad/s) and quality factor."""
-        if natural <= 0 or quality <= 0:
-            raise FigureError(f"loop needs a positive natural frequency and Q, got {natural:g}, {quality:g}")
-        return cls(gain, 1 / (quality * natural), 1 / natural ** 2)
+    def from_figures(cls, figures, voltage):
+        """The buffer from its block figures at a channel voltage."""
+        name = label(voltage)
+        pair_current = positive(figures, f"id_pair_{name}_ua") * 1e-6
+        mirror_current = positive(figures, f"id_mirror_{name}_ua") * 1e-6
 
+        def capacitance(row, column):
+            return figure(figures, f"cap_{row}_{column}_{name}_pf") * 1e-12
 
-def loop_poles(gbw, phase_margin):
-    """Integrator gain K and second pole p2 (rad/s) of K / (s (1 + s / p2)) that crosses
-    unity at gbw (Hz) with the given phase margin (degrees)."""
-    if gbw <= 0 or not 0 < phase_margin < 90:
-        raise FigureError(f"loop needs a positive GBW and a phase margin inside 0 to 90 degrees, "
-                          f"got {gbw:g} Hz and {phase_margin:g} deg")
-    crossover = 2 * math.pi * gbw
-    second_pole = crossover * math.tan(math.radians(phase_margin))
-    gain = crossover * math.hypot(1, crossover / second_pole)
-    return gain, second_pole
+        return cls(
+            tail_current=2 * pair_current,
+            pair_current=pair_current,
+            pair_slope=pair_current / (positive(figures, f"gm_pair_{name}_us") * 1e-6),
+            source_gate=figure(figures, f"tail_{name}_v") - voltage,
+            mirror_current=mirror_current,
+            mirror_slope=mirror_current / (positive(figures, f"gm_mirror_{name}_us") * 1e-6),
+            d_rest=figure(figures, f"d_{name}_v"),
+            stage_gm=positive(figures, f"gm_stage_{name}_us") * 1e-6,
+            output_conductance=positive(figures, f"g_out_{name}_us") * 1e-6,
+            x_rest=figure(figures, f"x_{name}_v"),
+            out_rest=voltage,
+            null_resistance=positive(figures, f"null_{name}_kohm") * 1e3,
+            capacitance=[[capacitance(row, column) for column in NODES] for row in NODES],
+            input_capacitance=[capacitance(row, "inp") for row in NODES],
+        )
 
+    def rest(self, inp):
+        """Node voltages at rest with the input at inp."""
+        x = self.x_rest - self.output_conductance * (inp - self.out_rest) / self.stage_gm
+        return np.array([
+            inp + self.source_gate + self.pair_slope * math.log(self.tail_current / (2 * self.pair_current)),
+            self.d_rest + self.mirror_slope * math.log(self.tail_current / (2 * self.mirror_current)),
+            x,
+            x,
+            inp,
+        ])
 
-def two_pole_loop(gbw, phase_margin):
-    gain, second_pole = loop_poles(gbw, phase_margin)
-    return Loop(gain, 1 / second_pole)
+    def currents(self, state, inp):
+        """Currents into the nodes, and their Jacobian."""
+        tail, d, x, nz, out = state
+        inp_side, inp_slope = exponential((tail - inp - self.source_gate) / self.pair_slope)
+        out_side, out_slope = exponential((tail - out - self.source_gate) / self.pair_slope)
+        mirror, mirror_slope = exponential((d - self.d_rest) / self.mirror_slope)
+        inp_side, out_side = self.pair_current * inp_side, self.pair_current * out_side
+        mirror = self.mirror_current * mirror
+        miller = (x - nz) / self.null_resistance
+        stage = self.stage_gm * (x - self.x_rest) + self.output_conductance * (out - self.out_rest)
+        current = np.array([self.tail_current - inp_side - out_side,
+                            out_side - mirror,
+                            inp_side - mirror - miller,
+                            miller,
+                            -stage])
 
+        g1 = self.pair_current * inp_slope / self.pair_slope
+        g2 = self.pair_current * out_slope / self.pair_slope
+        gm = self.mirror_current * mirror_slope / self.mirror_slope
+        gc = 1 / self.null_resistance
+        jacobian = np.array([[-g1 - g2, 0, 0, 0, g2],
+                             [g2, -gm, 0, 0, -g2],
+                             [g1, -gm, -gc, gc, 0],
+                             [0, 0, gc, -gc, 0],
+                             [0, 0, -self.stage_gm, 0, -self.output_conductance]])
+        return current, jacobian
 
-def fit_loop(frequency, response, gbw):
-    """Loop of gain, natural frequency and Q whose response is closest, in log magnitude and
-    phase, to the simulated loop gain between a hundredth of the crossover and three times it."""
-    frequency, response = sweep(frequency, response, complex, "loop response")
-    if np.any(response == 0):
-        raise FigureError("loop response is garbled")
-    band = (frequency >= gbw / 100) & (frequency <= 3 * gbw)
-    if frequency[0] > gbw / 100 or frequency[-1] < 3 * gbw or band.sum() < 10:
-        raise FigureError(f"loop response {frequency[0]:g} to {frequency[-1]:g} Hz does not span "
-                          f"{gbw / 100:g} to {3 * gbw:g} Hz")
-    s, measured = 2j * math.pi * frequency[band], response[band]
-
-    def misfit(logs):
-        ratio = np.log(Loop.resonant(*np.exp(logs))(s) / measured)
-        return np.concatenate([ratio.real, np.angle(np.exp(1j * ratio.imag))])
-
-    crossover = 2 * math.pi * gbw
-    start = np.log([crossover, 3 * crossover, 0.7])
-    fit = least_squares(misfit, start, method="lm", xtol=1e-12, ftol=1e-12)
-    if not fit.success:
-        raise FigureError(f"loop fit failed: {fit.message}")
-    gain, natural, quality = np.exp(fit.x)
-    worst_misfit = np.max(np.abs(misfit(fit.x)))
-    return {"gain": gain, "natural": natural, "quality": quality, "misfit": worst_misfit}
-
-
-# TAIL CHARGE
-def tail_kick(tail_capacitance, tail_before, tail_after, tail_current, slew):
-    """Step of the Miller integrator (V) as the pair's tail node moves between the
-    operating points of the old and new input.
-
-    The tail sits a Vsg above the lower of the two gates. On a falling input it drops with
-    the input at once, and its charge leaves through the input device into the Miller
-    capacitor, whose size is tail_current / slew. On a rising input it follows the output
-    instead, and the current that charges it is already in the measured rise slew.
-    """
-    if tail_capacitance < 0 or tail_current <= 0 or slew <= 0:
-        raise FigureError("tail kick needs a capacitance, a tail current and a slew rate")
-    if tail_after >= tail_before:
-        return 0.0
-    return -tail_capacitance * (tail_before - tail_after) * slew / tail_current
-
-
-def buffer_response(time, start, final, slew, loop, input_time_constant=0.0, kick=0.0):
-    """Output of the buffer in unity gain while its input moves from start to final through
-    the on path's time constant.
-
-    The pair is in weak inversion, so the Miller integrator gets I tanh(e / 2 n UT), which is
-    slew tanh(K e / slew) in output volts because K / slew = gm / I = 1 / (2 n UT). The second
-    stage and the load follow the integrator through 1 / (1 + a1 s + a2 s^2). The integrator
-    starts kick away from the output (tail_kick).
-    """
-    if slew <= 0:
-        raise FigureError(f"slew rate must be positive, got {slew:g}")
-    if input_time_constant < 0:
-        raise FigureError("input time constant must not be negative")
-    time = np.asarray(time, float)
-    gain, a1, a2 = loop.gain, loop.a1, loop.a2
-    if a2 < 1e-4 * a1 * a1:
-        # The section's fast mode is ten thousand times quicker than its slow one,
-        # and only makes the equations stiff.
-        a2 = 0.0
-
-    def source(t):
+    def solve(self, time, start, final, input_time_constant=0.0, max_evaluations=MAX_EVALUATIONS):
+        """Node voltages, one row for each of NODES, while the input moves from start to
+        final through the on path's time constant, from rest at start."""
+        if input_time_constant < 0:
+            raise FigureError("input time constant must not be negative")
+        time = np.asarray(time, float)
+        state = self.rest(start)
         if input_time_constant == 0:
-            return final
-        return final + (start - final) * math.exp(-t / input_time_constant)
+            # the whole step at once, shared out by the input's coupling
+            state = state - self.inverse @ self.input_capacitance * (final - start)
 
-    def derivative(t, state):
-        integrator, output, rate = state
-        drive = slew * math.tanh(gain * (source(t) - output) / slew)
-        if a2 == 0:
-            return [drive, (integrator - output) / a1, 0.0]
-        return [drive, rate, (integrator - output - a1 * rate) / a2]
+        def source(t):
+            if input_time_constant == 0:
+                return final, 0.0
+            fading = (start - final) * math.exp(-t / input_time_constant)
+            return final + fading, -fading / input_time_constant
 
-    # The steps resolve the integrator and the slower mode of the second-order section.
-    if a2 == 0:
-        slower = a1
-    elif a1 * a1 <= 4 * a2:
-        slower = math.sqrt(a2)
-    else:
-        slower = (a1 + math.sqrt(a1 * a1 - 4 * a2)) / 2
-    fastest = min(1 / gain, slower)
-    solution = solve_ivp(derivative, (0, time[-1]), [start + kick, start, 0.0], method="LSODA", t_eval=time,
-                         rtol=1e-9, atol=1e-12, max_step=fastest / 4)
-    if not solution.success:
-        raise FigureError(f"step response failed: {solution.message}")
-    return solution.y[1]
+        evaluations = 0
+
+        def counted():
+            nonlocal evaluations
+            evaluations += 1
+            if evaluations > max_evaluations:
+                raise EvaluationLimit
+
+        def derivative(t, voltages):
+            counted()
+            inp, slope = source(t)
+            current, _ = self.currents(voltages, inp)
+            return self.inverse @ (current - self.input_capacitance * slope)
+
+        def jacobian(t, voltages):
+            counted()
+            _, conductance = self.currents(voltages, source(t)[0])
+            return self.inverse @ conductance
+
+        try:
+            solution = solve_ivp(derivative, (0, time[-1]), state, method="Radau", t_eval=time, jac=jacobian,
+                                 rtol=1e-6, atol=1e-9)
+        except EvaluationLimit:
+            raise FigureError(f"step response needs more than {max_evaluations} evaluations") from None
+        if not solution.success:
+            raise FigureError(f"step response failed: {solution.message}")
+        return solution.y
+
+    def response(self, time, start, final, input_time_constant=0.0):
+        return self.solve(time, start, final, input_time_constant)[NODES.index("out")]
 
 
-def settling_time(delay, start, final, slew, loop, input_time_constant=0.0, kick=0.0, tolerance=TOLERANCE):
+def settling_time(delay, start, final, buffer, input_time_constant=0.0, tolerance=TOLERANCE):
     """Select edge to the last entry into final +- tolerance: the delay until the new
     switch conducts, then the buffer's response."""
     time = np.arange(0, HORIZON + TIME_STEP / 2, TIME_STEP)
-    output = buffer_response(time, start, final, slew, loop, input_time_constant, kick)
+    output = buffer.response(time, start, final, input_time_constant)
     try:
         response = settle.settle_time(time, output, 0.0, HORIZON - 10 * TIME_STEP, final, tolerance)
     except settle.MeasurementError as error:
@@ -247,14 +301,13 @@ def settling_time(delay, start, final, slew, loop, input_time_constant=0.0, kick
     return delay + response
 
 
-def settling_residual(delay, start, final, slew, loop, input_time_constant=0.0, kick=0.0,
-                      sample_time=SAMPLE_TIME):
+def settling_residual(delay, start, final, buffer, input_time_constant=0.0, sample_time=SAMPLE_TIME):
     """Output error at the sample time after the select edge."""
     after_on = sample_time - delay
     if after_on <= 0:
         return start - final
     time = np.linspace(0, after_on, max(2, int(after_on / TIME_STEP) + 1))
-    output = buffer_response(time, start, final, slew, loop, input_time_constant, kick)
+    output = buffer.response(time, start, final, input_time_constant)
     return output[-1] - final
 
 
@@ -281,41 +334,27 @@ def worst(errors):
 
 # CHANNEL SWITCH
 def switch_step(figures, old, new):
-    """Delay, start voltage, slew, input time constant and tail kick of a switch from old
-    to new (V)."""
+    """Delay, start voltage and input time constant of a switch from old to new (V)."""
     direction, measured_end = ("rise", RANGE[1]) if new > old else ("fall", RANGE[0])
     delay = positive(figures, f"delay_{direction}_ns") * 1e-9
     pedestal = figure(figures, f"pedestal_{direction}_mv") * 1e-3
-    slew = positive(figures, f"slew_{direction}_v_per_us") * 1e6
     capacitance = com_capacitance(positive(figures, f"tau_{direction}_ns") * 1e-9,
                                   positive(figures, f"path_{label(measured_end)}_ohm"))
     resistance = positive(figures, f"path_{label(new)}_ohm")
-    kick = tail_kick(positive(figures, "tail_pf") * 1e-12, positive(figures, f"tail_{label(old)}_v"),
-                     positive(figures, f"tail_{label(new)}_v"),
-                     2 * positive(figures, f"id_pair_{label(new)}_ua") * 1e-6, slew)
-    return {"delay": delay, "start": old + pedestal, "slew": slew,
-            "time_constant": resistance * capacitance, "kick": kick}
-
-
-def buffer_loop(figures, voltage):
-    """The fitted loop at a channel voltage."""
-    name = label(voltage)
-    return Loop.resonant(2 * math.pi * positive(figures, f"loop_gain_{name}_mhz") * 1e6,
-                         2 * math.pi * positive(figures, f"loop_natural_{name}_mhz") * 1e6,
-                         positive(figures, f"loop_q_{name}"))
+    return {"delay": delay, "start": old + pedestal, "time_constant": resistance * capacitance}
 
 
 def model_settling(figures, old, new):
     """Modelled settling time (s) of a channel switch from old to new."""
     step = switch_step(figures, old, new)
-    return settling_time(step["delay"], step["start"], new, step["slew"], buffer_loop(figures, new),
-                         step["time_constant"], step["kick"])
+    return settling_time(step["delay"], step["start"], new, Buffer.from_figures(figures, new),
+                         step["time_constant"])
 
 
 def error_terms(figures, voltage):
     """Every term of the error (V) at the sample time, on a channel at voltage, after a switch
     from whichever end of the signal range leaves more behind."""
-    loop = buffer_loop(figures, voltage)
+    buffer = Buffer.from_figures(figures, voltage)
 
     residuals = {}
     for old in RANGE:
@@ -323,7 +362,7 @@ def error_terms(figures, voltage):
             continue
         # The pedestal's own share is what it adds to the response of the plain step.
         step = switch_step(figures, old, voltage)
-        rest = (voltage, step["slew"], loop, step["time_constant"], step["kick"])
+        rest = (voltage, buffer, step["time_constant"])
         settling = settling_residual(step["delay"], old, *rest)
         injection = settling_residual(step["delay"], step["start"], *rest) - settling
         residuals[old] = (abs(settling) + abs(injection), settling, injection)
@@ -356,15 +395,9 @@ def error_terms(figures, voltage):
 # BENCH
 def run_bench():
     inputs = blocks.inputs()
-    figures, spectra, loops = blocks.measure(inputs)
+    figures, spectra = blocks.measure(inputs)
     for voltage, (frequency, density) in spectra.items():
         figures[f"noise_{label(voltage)}_uv"] = integrated_noise(frequency, density) * 1e6
-    for voltage, (frequency, response) in loops.items():
-        fit = fit_loop(frequency, response, figures[f"gbw_{label(voltage)}_mhz"] * 1e6)
-        figures[f"loop_gain_{label(voltage)}_mhz"] = fit["gain"] / (2 * math.pi * 1e6)
-        figures[f"loop_natural_{label(voltage)}_mhz"] = fit["natural"] / (2 * math.pi * 1e6)
-        figures[f"loop_q_{label(voltage)}"] = fit["quality"]
-        figures[f"loop_misfit_{label(voltage)}"] = fit["misfit"]
     agreement = {}
     for direction, (old, new) in (("rise", RANGE), ("fall", RANGE[::-1])):
         model = model_settling(figures, old, new)

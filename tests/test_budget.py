@@ -10,143 +10,150 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import budget  # noqa: E402
 
-GBW = 3e6
-STEP = 0.4
-FAST = 1e12  # V/s, a slew rate that never limits
-NEAR_SINGLE_POLE = 89.5  # deg, puts p2 115 times above the crossover
+# BUFFER
+# A buffer whose loop is one pole at gm / Cm = 2e7 rad/s: the tail, mirror and x nodes
+# are small, and the second stage is fast.
+STEP = 0.4  # V, the channel switch of the settling bench
+PAIR_CURRENT = 5e-6
+SLOPE = 0.05  # V, n UT of the pair and of the mirror
+MILLER = 5e-12
+UNITY = PAIR_CURRENT / SLOPE / MILLER  # rad/s
+SLEW = 2 * PAIR_CURRENT / MILLER  # V/s
 
 
-def crossover():
-    return 2 * math.pi * GBW
+def capacitances(tail=0.01e-12, d=0.01e-12, x=0.1e-12, miller=MILLER, out=2e-12):
+    """dQ/dV of the nodes tail, d, x, nz and out, coupled only by the Miller capacitor."""
+    matrix = np.diag([tail, d, x, miller, out + miller])
+    matrix[3, 4] = matrix[4, 3] = -miller
+    return matrix
 
 
-def two_pole(phase_margin):
-    return budget.two_pole_loop(GBW, phase_margin)
+def buffer(**changes):
+    values = dict(tail_current=2 * PAIR_CURRENT, pair_current=PAIR_CURRENT, pair_slope=SLOPE, source_gate=0.6,
+                  mirror_current=PAIR_CURRENT, mirror_slope=SLOPE, d_rest=0.4, stage_gm=10e-3,
+                  output_conductance=1e-6, x_rest=0.5, out_rest=0.6, null_resistance=100.0,
+                  capacitance=capacitances(), input_capacitance=np.zeros(5))
+    values.update(changes)
+    return budget.Buffer(**values)
 
 
-# LOOP FIT
-@pytest.mark.parametrize("phase_margin", [45.0, 60.0, 72.0, 85.0])
-def test_fitted_loop_crosses_unity_at_gbw_with_the_phase_margin(phase_margin):
-    gain, second_pole = budget.loop_poles(GBW, phase_margin)
-    s = 1j * crossover()
-    loop = gain / (s * (1 + s / second_pole))
-    assert abs(loop) == pytest.approx(1, rel=1e-9)
-    assert 180 + math.degrees(np.angle(loop)) == pytest.approx(phase_margin, abs=1e-6)
+def slewing_settling_time(unity, slew, step=STEP, tolerance=1e-3):
+    # With the tanh of the pair, dt = de / (slew tanh(K e / slew)) integrates to
+    # (1 / K) ln(sinh(K e0 / slew) / sinh(K tol / slew)).
+    return math.log(math.sinh(unity * step / slew) / math.sinh(unity * tolerance / slew)) / unity
 
 
 # SETTLING
-def test_single_pole_settles_in_tau_log_step_over_tolerance():
-    settled = budget.settling_time(0.0, 0.2, 0.6, FAST, two_pole(NEAR_SINGLE_POLE))
-    assert settled == pytest.approx(math.log(STEP / 1e-3) / crossover(), rel=0.02)
+@pytest.mark.parametrize("start", [0.59, 0.61])
+def test_small_step_settles_as_one_pole_at_gm_over_the_miller_capacitor(start):
+    small = 0.01
+    settled = budget.settling_time(0.0, start, 0.6, buffer(), tolerance=small / 400)
+    assert settled == pytest.approx(math.log(400) / UNITY, rel=0.02)
 
 
-def test_weak_inversion_pair_slews_then_settles_linearly():
-    # With the tanh of the pair, dt = de / (slew tanh(K e / slew)) integrates to
-    # (1 / K) ln(sinh(K e0 / slew) / sinh(K tol / slew)).
-    slew = 1.5e6
-    gain = crossover()
-    expected = math.log(math.sinh(gain * STEP / slew) / math.sinh(gain * 1e-3 / slew)) / gain
-    settled = budget.settling_time(0.0, 0.2, 0.6, slew, two_pole(NEAR_SINGLE_POLE))
-    assert settled == pytest.approx(expected, rel=0.02)
-    assert settled > STEP / slew
+@pytest.mark.parametrize("start, final", [(0.2, 0.6), (0.6, 0.2)])
+def test_weak_inversion_pair_slews_then_settles_linearly(start, final):
+    settled = budget.settling_time(0.0, start, final, buffer(out_rest=final))
+    assert settled == pytest.approx(slewing_settling_time(UNITY, SLEW), rel=0.02)
+    assert settled > STEP / SLEW
 
 
-def test_halving_the_slew_rate_lengthens_the_slew_phase():
-    def single_pole(slew):
-        gain = crossover()
-        return math.log(math.sinh(gain * STEP / slew) / math.sinh(gain * 1e-3 / slew)) / gain
-
-    fast = budget.settling_time(0.0, 0.2, 0.6, 1.6e6, two_pole(NEAR_SINGLE_POLE))
-    slow = budget.settling_time(0.0, 0.2, 0.6, 0.8e6, two_pole(NEAR_SINGLE_POLE))
-    assert slow - fast == pytest.approx(single_pole(0.8e6) - single_pole(1.6e6), rel=0.02)
-    assert slow - fast > 0.8 * STEP / 1.6e6
+def test_doubling_the_miller_capacitor_doubles_the_settling_time():
+    single = budget.settling_time(0.0, 0.2, 0.6, buffer())
+    double = budget.settling_time(0.0, 0.2, 0.6, buffer(capacitance=capacitances(miller=2 * MILLER)))
+    assert double == pytest.approx(slewing_settling_time(UNITY / 2, SLEW / 2), rel=0.02)
+    assert double == pytest.approx(2 * single, rel=0.02)
 
 
-@pytest.mark.parametrize("phase_margin", [50.0, 60.0, 72.0])
-def test_second_order_matches_the_closed_loop_step_of_scipy(phase_margin):
-    gain, second_pole = budget.loop_poles(GBW, phase_margin)
-    closed = signal.lti([gain * second_pole], [1, second_pole, gain * second_pole])
+@pytest.mark.parametrize("ratio", [1.0, 1.5, 3.0])
+def test_second_stage_pole_matches_the_two_pole_loop_of_scipy(ratio):
+    # With R = 1 / gm and no capacitance at x, the loop is (gm1 / s Cm) / (1 + s Cout / gm).
+    second_pole = ratio * UNITY
+    stage_gm = second_pole * 2e-12
+    two_stage = buffer(stage_gm=stage_gm, null_resistance=1 / stage_gm, output_conductance=1e-9,
+                       capacitance=capacitances(x=0.01e-12))
+    closed = signal.lti([UNITY * second_pole], [1, second_pole, UNITY * second_pole])
     time = np.arange(0, 1.5e-6, 0.1e-9)
     _, reference = signal.step(closed, T=time)
-    small = 0.01
-    modelled = budget.buffer_response(time, 0.0, small, FAST, two_pole(phase_margin)) / small
-    assert np.max(np.abs(modelled - reference)) < 2e-3
-
-    tolerance = small / 400
-    reference_time = budget.settle.settle_time(time, reference * small, 0, 1.4e-6, small, tolerance)
-    modelled_time = budget.settling_time(0.0, 0.0, small, FAST, two_pole(phase_margin), tolerance=tolerance)
-    assert modelled_time == pytest.approx(reference_time, rel=0.01)
+    small = 1e-3
+    modelled = (two_stage.response(time, 0.6 - small, 0.6) - (0.6 - small)) / small
+    assert np.max(np.abs(modelled - reference)) < 0.01
 
 
-@pytest.mark.parametrize("quality", [0.5, 0.84, 1.2])
-def test_resonant_loop_matches_the_closed_loop_step_of_scipy(quality):
-    # K / (s (1 + a1 s + a2 s^2)) in unity gain is K / (a2 s^3 + a1 s^2 + s + K).
-    loop = budget.Loop.resonant(crossover(), 3.5 * crossover(), quality)
-    closed = signal.lti([loop.gain], [loop.a2, loop.a1, 1, loop.gain])
-    time = np.arange(0, 1.5e-6, 0.1e-9)
-    _, reference = signal.step(closed, T=time)
-    small = 0.01
-    modelled = budget.buffer_response(time, 0.0, small, FAST, loop) / small
-    assert np.max(np.abs(modelled - reference)) < 2e-3
+def test_mirror_gate_sags_as_a_starved_diode_while_the_output_falls():
+    # The out-side device is off, so Cd dd/dt = -Im0 exp((d - d0) / nm), which gives
+    # d = d0 - nm ln(1 + Im0 t / (Cd nm)).
+    time = np.array([0, 50e-9, 100e-9])
+    nodes = buffer(out_rest=0.2, capacitance=capacitances(d=1e-12, miller=20e-12)).solve(time, 0.6, 0.2)
+    sag = 0.4 - nodes[budget.NODES.index("d")]
+    expected = SLOPE * np.log(1 + PAIR_CURRENT * time / (1e-12 * SLOPE))
+    assert sag[1:] == pytest.approx(expected[1:], rel=0.01)
 
 
-def test_fit_recovers_a_known_loop_with_a_finite_dc_gain():
-    frequency = np.logspace(0, 9, 451)
-    s = 2j * np.pi * frequency
-    loop = budget.Loop.resonant(crossover(), 3.5 * crossover(), 0.84)
-    dominant = 2 * np.pi * 300.0  # rad/s, so the DC gain is K / 300 Hz
-    response = loop.gain / ((s + dominant) * (1 + loop.a1 * s + loop.a2 * s ** 2))
-    fit = budget.fit_loop(frequency, response, GBW)
-    assert fit["gain"] == pytest.approx(crossover(), rel=0.01)
-    assert fit["natural"] == pytest.approx(3.5 * crossover(), rel=0.01)
-    assert fit["quality"] == pytest.approx(0.84, rel=0.01)
+@pytest.mark.parametrize("time_constant", [0.0, 1e-12])
+@pytest.mark.parametrize("coupling", [0.0, 0.5e-12])
+def test_tail_drops_with_the_lower_gate_through_the_input_device(coupling, time_constant):
+    # After the input falls by 0.4 V at once (or within a picosecond), the tail first jumps by the share of its
+    # charge that the input's gate holds, then discharges through the input device alone:
+    # Ct du/dt = It - Ip exp(u / np), with u = tail - inp - vsg, so that exp(-u / np) relaxes
+    # to Ip / It with the time constant np Ct / It. A large Miller capacitor keeps the output,
+    # and with it the other device, still.
+    tail_capacitance = 1e-12
+    input_capacitance = np.zeros(5)
+    input_capacitance[0] = -coupling
+    falling = buffer(out_rest=0.2, capacitance=capacitances(tail=tail_capacitance, miller=100e-12),
+                     input_capacitance=input_capacitance)
+    time = np.array([0, 5e-9, 20e-9])
+    tail = falling.solve(time, 0.6, 0.2, time_constant)[budget.NODES.index("tail")]
 
-
-@pytest.mark.parametrize("case", ["nan", "zero", "unsorted", "short band"])
-def test_garbled_loop_response_fails(case):
-    frequency = np.logspace(0, 9, 451)
-    s = 2j * np.pi * frequency
-    response = budget.Loop.resonant(crossover(), 3.5 * crossover(), 0.84)(s)
-    if case == "nan":
-        response[200] = np.nan
-    elif case == "zero":
-        response[200] = 0
-    elif case == "unsorted":
-        frequency[[200, 201]] = frequency[[201, 200]]
-    else:
-        frequency, response = frequency[:300], response[:300]
-    with pytest.raises(budget.FigureError):
-        budget.fit_loop(frequency, response, GBW)
+    start = STEP * (1 - coupling / tail_capacitance)
+    settled = PAIR_CURRENT / (2 * PAIR_CURRENT)
+    relaxed = settled + (math.exp(-start / SLOPE) - settled) * np.exp(-2 * PAIR_CURRENT * time
+                                                                       / (tail_capacitance * SLOPE))
+    assert tail[1:] == pytest.approx(0.2 + 0.6 - SLOPE * np.log(relaxed[1:]), abs=1e-4)
 
 
 def test_delay_and_input_time_constant_add_to_the_settling_time():
-    plain = budget.settling_time(0.0, 0.2, 0.6, 1.6e6, two_pole(70.0))
-    assert budget.settling_time(60e-9, 0.2, 0.6, 1.6e6, two_pole(70.0)) == pytest.approx(plain + 60e-9, abs=0.2e-9)
-    delayed = budget.settling_time(0.0, 0.2, 0.6, 1.6e6, two_pole(70.0), input_time_constant=5e-9)
+    plain = budget.settling_time(0.0, 0.2, 0.6, buffer())
+    assert budget.settling_time(60e-9, 0.2, 0.6, buffer()) == pytest.approx(plain + 60e-9, abs=0.2e-9)
+    delayed = budget.settling_time(0.0, 0.2, 0.6, buffer(), input_time_constant=5e-9)
     assert plain < delayed < plain + 5e-9 * math.log(STEP / 1e-3)
 
 
-def test_a_strongly_overdamped_section_acts_as_its_slow_mode():
-    # the fit of a buffer starved of tail current, which once hung the solver
-    overdamped = budget.Loop.resonant(3.49e6, 1.37e12, 1.03e-5)
-    first_order = budget.Loop(3.49e6, overdamped.a1)
-    slow = budget.settling_time(0.0, 0.2, 0.6, 0.28e6, overdamped)
-    assert slow == pytest.approx(budget.settling_time(0.0, 0.2, 0.6, 0.28e6, first_order), rel=1e-3)
-    assert slow > 1.4e-6
-
-
 def test_falling_step_mirrors_the_rising_one():
-    rising = budget.settling_time(0.0, 0.2, 0.6, 1.6e6, two_pole(60.0))
-    falling = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(60.0))
-    assert falling == pytest.approx(rising, rel=1e-3)
+    rising = budget.settling_time(0.0, 0.2, 0.6, buffer(out_rest=0.6))
+    falling = budget.settling_time(0.0, 0.6, 0.2, buffer(out_rest=0.2))
+    assert falling == pytest.approx(rising, rel=0.01)
 
 
 def test_residual_keeps_the_sign_of_the_step():
-    rising = budget.settling_residual(50e-9, 0.2, 0.6, 0.15e6, two_pole(70.0))
-    falling = budget.settling_residual(50e-9, 0.6, 0.2, 0.15e6, two_pole(70.0))
+    slow = capacitances(miller=100e-12)
+    rising = budget.settling_residual(50e-9, 0.2, 0.6, buffer(capacitance=slow))
+    falling = budget.settling_residual(50e-9, 0.6, 0.2, buffer(out_rest=0.2, capacitance=slow))
     assert rising < -1e-3
-    assert falling == pytest.approx(-rising, rel=1e-3)
-    assert budget.settling_residual(3e-6, 0.2, 0.6, 1e6, two_pole(70.0)) == pytest.approx(-0.4)
+    assert falling == pytest.approx(-rising, rel=0.01)
+    assert budget.settling_residual(3e-6, 0.2, 0.6, buffer()) == pytest.approx(-0.4)
+
+
+# SOLVER BOUNDS
+def test_a_response_that_needs_too_many_evaluations_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(budget.FigureError, match="evaluations"):
+        buffer().solve(time, 0.2, 0.6, max_evaluations=50)
+
+
+def test_a_stiff_buffer_is_solved_within_the_bound():
+    # nodes ten million times quicker than the loop
+    stiff = buffer(capacitance=capacitances(tail=1e-18, d=1e-18, x=1e-18))
+    settled = budget.settling_time(0.0, 0.59, 0.6, stiff, tolerance=0.01 / 400)
+    assert settled == pytest.approx(math.log(400) / UNITY, rel=0.02)
+
+
+def test_a_starved_tail_slews_at_its_own_current():
+    # the tail with two fingers in place of ten
+    starved = buffer(tail_current=PAIR_CURRENT / 5 * 2, pair_current=PAIR_CURRENT / 5)
+    settled = budget.settling_time(0.0, 0.2, 0.6, starved)
+    assert settled == pytest.approx(slewing_settling_time(UNITY / 5, SLEW / 5), rel=0.02)
 
 
 def test_settle_error_is_signed_against_the_transistors():
@@ -169,30 +176,6 @@ def test_clamp_current_crosses_the_core_path_and_com_current_the_whole_path():
     assert budget.leakage_error(20e-9, 1.8e3, 0.0, 2.5e3) == pytest.approx(-36e-6)
     assert budget.leakage_error(0.0, 1.8e3, 20e-9, 2.5e3) == pytest.approx(-50e-6)
     assert budget.leakage_error(20e-9, 1.8e3, -10e-9, 2.5e3) == pytest.approx(-11e-6)
-
-
-# TAIL CHARGE
-def test_falling_tail_moves_its_charge_into_the_miller_capacitor():
-    # 1.8 pF dropping 0.4 V into 10 uA / 1.6 V/us = 6.25 pF
-    kick = budget.tail_kick(1.8e-12, 1.23, 0.83, 10e-6, 1.6e6)
-    assert kick == pytest.approx(-1.8 / 6.25 * 0.4)
-    assert budget.tail_kick(1.8e-12, 0.83, 1.23, 10e-6, 1.6e6) == 0.0
-    assert budget.tail_kick(3.6e-12, 1.23, 0.83, 10e-6, 1.6e6) == pytest.approx(2 * kick)
-
-
-@pytest.mark.parametrize("arguments", [(-1e-12, 1.2, 0.8, 10e-6, 1.6e6), (1e-12, 1.2, 0.8, 0.0, 1.6e6),
-                                       (1e-12, 1.2, 0.8, 10e-6, -1.6e6)])
-def test_impossible_tail_kick_fails(arguments):
-    with pytest.raises(budget.FigureError):
-        budget.tail_kick(*arguments)
-
-
-def test_a_kick_the_way_of_the_step_shortens_it_and_against_it_lengthens_it():
-    plain = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0))
-    helped = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0), kick=-0.1)
-    hindered = budget.settling_time(0.0, 0.6, 0.2, 1.6e6, two_pole(70.0), kick=0.1)
-    assert helped < plain - 30e-9
-    assert hindered > plain + 30e-9
 
 
 # NOISE
@@ -235,26 +218,65 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
         budget.worst({})
 
 
-def block_figures(slew_rise=1.6, slew_fall=1.6):
+# dQ/dV of each row's node against each column's, as bench model_nodes prints it (pF)
+NODE_CAPACITANCE = {
+    "tail": {"inp": -0.6, "tail": 2.3, "d": -0.3, "x": -0.3, "nz": 0.0, "out": -0.6},
+    "d": {"inp": 0.0, "tail": -0.3, "d": 2.3, "x": -0.05, "nz": 0.0, "out": -0.16},
+    "x": {"inp": -0.16, "tail": -0.3, "d": -0.36, "x": 7.1, "nz": 0.0, "out": -0.26},
+    "nz": {"inp": 0.0, "tail": 0.0, "d": 0.0, "x": 0.0, "nz": 5.7, "out": -5.7},
+    "out": {"inp": -0.01, "tail": -0.7, "d": -0.08, "x": -2.1, "nz": -5.7, "out": 9.4},
+}
+
+
+def block_figures(delay_rise=60.0, delay_fall=60.0):
     figures = {"pair_inp_um2": 200, "pair_inn_um2": 200, "mirror_d_um2": 240, "mirror_x_um2": 240,
-               "tail_pf": 1.0, "slew_rise_v_per_us": slew_rise, "slew_fall_v_per_us": slew_fall}
+               "delay_rise_ns": delay_rise, "delay_fall_ns": delay_fall}
     for direction in ("rise", "fall"):
-        figures.update({f"delay_{direction}_ns": 60.0, f"pedestal_{direction}_mv": -8.0,
-                        f"tau_{direction}_ns": 1.5})
+        figures.update({f"pedestal_{direction}_mv": -8.0, f"tau_{direction}_ns": 1.5})
     for voltage in (0.2, 0.4, 0.6):
         name = blocks.label(voltage)
         figures.update({f"path_{name}_ohm": 2500.0, f"core_{name}_ohm": 1800.0, f"clamp_{name}_na": 10.0,
-                        f"com_{name}_na": 10.0, f"tail_{name}_v": 0.65 + voltage, f"id_pair_{name}_ua": 5.0,
+                        f"com_{name}_na": 10.0, f"tail_{name}_v": 0.65 + voltage, f"d_{name}_v": 0.41,
+                        f"x_{name}_v": 0.52, f"id_pair_{name}_ua": 5.0, f"id_mirror_{name}_ua": 5.0,
                         f"offset_{name}_mv": -0.1, f"gm_pair_{name}_us": 100.0,
-                        f"gm_mirror_{name}_us": 120.0, f"loop_gain_{name}_mhz": 3.0,
-                        f"loop_natural_{name}_mhz": 10.0, f"loop_q_{name}": 0.8,
-                        f"noise_{name}_uv": 170.0})
+                        f"gm_mirror_{name}_us": 120.0, f"gm_stage_{name}_us": 500.0,
+                        f"g_out_{name}_us": 4.0, f"null_{name}_kohm": 5.3, f"noise_{name}_uv": 170.0})
+        for row, columns in NODE_CAPACITANCE.items():
+            figures.update({f"cap_{row}_{column}_{name}_pf": value for column, value in columns.items()})
     return figures
 
 
-@pytest.mark.parametrize("slews, previous", [((0.08, 1.6), 0.2), ((1.6, 0.08), 0.6)])
-def test_the_slower_step_into_a_channel_is_the_one_counted(slews, previous):
-    terms = budget.error_terms(block_figures(*slews), 0.4)
+def test_buffer_takes_each_figure_in_its_place():
+    read = budget.Buffer.from_figures(block_figures(), 0.4)
+    assert read.tail_current == pytest.approx(10e-6)
+    assert read.pair_slope == pytest.approx(5.0 / 100.0)
+    assert read.mirror_slope == pytest.approx(5.0 / 120.0)
+    assert read.source_gate == pytest.approx(0.65)
+    assert read.stage_gm == pytest.approx(500e-6)
+    assert read.output_conductance == pytest.approx(4e-6)
+    assert read.null_resistance == pytest.approx(5.3e3)
+    # rows and columns in the order of budget.NODES, both ways round where they differ
+    out, x, tail = (budget.NODES.index(node) for node in ("out", "x", "tail"))
+    assert read.capacitance[out, x] == pytest.approx(-2.1e-12)
+    assert read.capacitance[x, out] == pytest.approx(-0.26e-12)
+    assert read.capacitance[out, tail] == pytest.approx(-0.7e-12)
+    assert read.capacitance[tail, out] == pytest.approx(-0.6e-12)
+    assert read.input_capacitance[tail] == pytest.approx(-0.6e-12)
+    assert read.input_capacitance[x] == pytest.approx(-0.16e-12)
+
+
+def test_buffer_rests_at_its_input_with_every_current_balanced():
+    read = budget.Buffer.from_figures(block_figures(), 0.4)
+    for inp in (0.2, 0.4, 0.6):
+        nodes = read.rest(inp)
+        current, _ = read.currents(nodes, inp)
+        assert nodes[budget.NODES.index("out")] == inp
+        assert np.max(np.abs(current)) < 1e-15
+
+
+@pytest.mark.parametrize("delays, previous", [((1900.0, 60.0), 0.2), ((60.0, 1900.0), 0.6)])
+def test_the_slower_step_into_a_channel_is_the_one_counted(delays, previous):
+    terms = budget.error_terms(block_figures(*delays), 0.4)
     assert terms["previous"] == previous
     assert abs(terms["settling"]) > 5e-3
 
@@ -268,21 +290,35 @@ def test_a_settled_channel_is_offset_and_noise():
     assert terms["total"] == pytest.approx(0.1e-3 + 43e-6 + 3 * math.hypot(offset_sigma, 170e-6), rel=1e-3)
 
 
-@pytest.mark.parametrize("value", [None, "nan", "inf", "garbled", -3.0])
-def test_missing_or_garbled_block_figure_fails(value):
+@pytest.mark.parametrize("name", ["gm_stage_0v40_us", "g_out_0v40_us", "null_0v40_kohm", "cap_out_nz_0v40_pf",
+                                  "cap_tail_inp_0v40_pf", "d_0v40_v", "x_0v40_v", "id_mirror_0v40_ua"])
+@pytest.mark.parametrize("value", [None, "nan", "inf", "garbled"])
+def test_missing_or_garbled_block_figure_fails(name, value):
     figures = block_figures()
     if value is None:
-        del figures["loop_gain_0v40_mhz"]
+        del figures[name]
     else:
-        figures["loop_gain_0v40_mhz"] = value
+        figures[name] = value
     with pytest.raises(budget.FigureError):
         budget.error_terms(figures, 0.4)
 
 
-@pytest.mark.parametrize("phase_margin", [0.0, 90.0, 120.0])
-def test_impossible_phase_margin_fails(phase_margin):
+@pytest.mark.parametrize("name", ["gm_stage_0v40_us", "g_out_0v40_us", "null_0v40_kohm", "cap_x_x_0v40_pf",
+                                  "gm_mirror_0v40_us"])
+def test_negative_block_figure_fails(name):
+    figures = block_figures()
+    figures[name] = -3.0
     with pytest.raises(budget.FigureError):
-        budget.loop_poles(GBW, phase_margin)
+        budget.error_terms(figures, 0.4)
+
+
+def test_singular_capacitance_matrix_fails():
+    figures = block_figures()
+    for row in ("tail", "d"):
+        for column in NODE_CAPACITANCE[row]:
+            figures[f"cap_{row}_{column}_0v40_pf"] = 1.0 if column in ("tail", "d") else 0.0
+    with pytest.raises(budget.FigureError, match="singular"):
+        budget.error_terms(figures, 0.4)
 
 
 # DECK OUTPUT AND NETLIST
@@ -310,6 +346,47 @@ def test_missing_input_voltage_fails():
     rows = [{"vin": 0.2, "gbw_mhz": 3.0}]
     with pytest.raises(blocks.SimulationError):
         blocks.by_input(rows, "deck", [0.2, 0.4], ("gbw",), ("mhz",))
+
+def node_output(nulling_current=-189.0):
+    rows = ("tail", "d", "x", "nz", "out")
+    lines = []
+    for vin in (0.4, 0.6):
+        for column in ("inp", "tail", "d", "x", "nz", "out"):
+            capacitance = {row: NODE_CAPACITANCE[row][column] + vin for row in rows}
+            conductance = dict.fromkeys(rows, 0.0)
+            if column == "x":
+                conductance["out"] = 509.0 + vin
+            elif column == "nz":
+                conductance["x"] = nulling_current
+            elif column == "out":
+                conductance["out"] = 4.27 + vin
+            fields = ([f"{row}_pf={capacitance[row]:g}" for row in rows]
+                      + [f"{row}_us={conductance[row]:g}" for row in rows])
+            lines.append(f"drive_{column} vin={vin:.2f} " + " ".join(fields))
+    return "\n".join(lines) + "\n"
+
+
+def test_node_records_give_the_capacitance_matrix_and_the_second_stage():
+    figures = blocks.node_figures(node_output(), [0.4, 0.6])
+    assert figures["cap_out_x_0v40_pf"] == pytest.approx(-2.1 + 0.4)
+    assert figures["cap_x_out_0v40_pf"] == pytest.approx(-0.26 + 0.4)
+    assert figures["cap_tail_inp_0v60_pf"] == pytest.approx(-0.6 + 0.6)
+    assert figures["gm_stage_0v60_us"] == pytest.approx(509.6)
+    assert figures["g_out_0v40_us"] == pytest.approx(4.67)
+    assert figures["null_0v40_kohm"] == pytest.approx(1e3 / 189.0)
+    assert len([name for name in figures if name.startswith("cap_") and name.endswith("0v40_pf")]) == 30
+
+
+def test_node_records_without_the_nulling_resistor_fail():
+    with pytest.raises(blocks.SimulationError):
+        blocks.node_figures(node_output(nulling_current=0.0), [0.4, 0.6])
+
+
+def test_node_records_missing_a_driven_node_fail():
+    output = "\n".join(line for line in node_output().splitlines() if not line.startswith("drive_d "))
+    with pytest.raises(blocks.SimulationError):
+        blocks.node_figures(output, [0.4, 0.6])
+
 
 
 SCHEMATIC = """.subckt amux_ota inp inn out vbp vbpc vdd vss
