@@ -264,28 +264,37 @@ def noise_spectrum(path):
 
 # BLOCK FIGURES
 def node_figures(output, voltages):
-    """dQ/dV between the buffer's nodes, one column for each driven node, and the second
-    stage's gm, the output conductance and the nulling resistor from the conductances."""
+    """dQ/dV between the buffer's nodes, one column for each driven node, and the
+    conductances that the model takes from them: the second stage's gm, the output
+    conductance, the nulling resistor and the drain conductances of the pair and the mirror."""
     rows, columns = ("tail", "d", "x", "nz", "out"), ("inp", "tail", "d", "x", "nz", "out")
     keys, units = rows * 2, ("pf",) * len(rows) + ("us",) * len(rows)
+    fields = ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units))
+    driven = {column: by_input(records(output, "model_nodes", f"drive_{column}", fields), "model_nodes",
+                               voltages, keys, units) for column in columns}
     figures = {}
-    for column in columns:
-        tag = f"drive_{column}"
-        fields = ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units))
-        found = by_input(records(output, "model_nodes", tag, fields), "model_nodes", voltages, keys, units)
-        for voltage in voltages:
-            name = label(voltage)
+    for voltage in voltages:
+        name = label(voltage)
+
+        def admittance(row, column, unit):
+            return driven[column][f"{row}_{name}_{unit}"]
+
+        for column in columns:
             for row in rows:
-                figures[f"cap_{row}_{column}_{name}_pf"] = found[f"{row}_{name}_pf"]
-            if column == "x":
-                figures[f"gm_stage_{name}_us"] = found[f"out_{name}_us"]
-            elif column == "nz":
-                # the resistor's current into x as nz is driven, which is -1 / R
-                if not found[f"x_{name}_us"] < 0:
-                    raise SimulationError(f"model_nodes: no conductance from nz to x at {voltage:g} V")
-                figures[f"null_{name}_kohm"] = -1e3 / found[f"x_{name}_us"]
-            elif column == "out":
-                figures[f"g_out_{name}_us"] = found[f"out_{name}_us"]
+                figures[f"cap_{row}_{column}_{name}_pf"] = admittance(row, column, "pf")
+
+        # Each conductance is the current that a held node takes while another is driven:
+        # x takes -1 / R from nz, and the tail takes -gds from the drain of each pair device.
+        nulling = -admittance("x", "nz", "us")
+        if not nulling > 0:
+            raise SimulationError(f"model_nodes: no conductance from nz to x at {voltage:g} V")
+        figures[f"null_{name}_kohm"] = 1e3 / nulling
+        figures[f"gm_stage_{name}_us"] = admittance("out", "x", "us")
+        figures[f"g_out_{name}_us"] = admittance("out", "out", "us")
+        figures[f"gds_pair_x_{name}_us"] = -admittance("tail", "x", "us")
+        figures[f"gds_pair_d_{name}_us"] = -admittance("tail", "d", "us")
+        figures[f"gds_mirror_x_{name}_us"] = (admittance("x", "x", "us") - nulling
+                                              - figures[f"gds_pair_x_{name}_us"])
     return figures
 
 

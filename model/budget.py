@@ -110,6 +110,7 @@ def integrated_noise(frequency, density, band=NOISE_BAND):
 NODES = ("tail", "d", "x", "nz", "out")
 EXPONENT_LIMIT = 50.0  # e-folds, far beyond any settled state
 MAX_EVALUATIONS = 100_000  # of the currents and their Jacobian, for one step response
+REST_ITERATIONS = 50  # Newton steps to the rest at one input
 
 
 class EvaluationLimit(Exception):
@@ -126,34 +127,48 @@ def exponential(argument):
     return value, value
 
 
+def early(conductance, current, change):
+    """Early factor 1 + (gds / I) dVds, and its slope, held at zero below the Early voltage."""
+    factor = 1 + conductance / current * change
+    if factor <= 0:
+        return 0.0, 0.0
+    return factor, conductance / current
+
+
 class Buffer:
     """The buffer in unity gain, with the node voltages tail, d, x, nz and out as states.
 
     The charges are Q = C V + c_inp inp, with C and c_inp the measured dQ/dV of each node,
     so that C dV/dt = I(V) - c_inp dinp/dt. With sp and sm the n UT of the pair and of the
-    mirror, the currents are
+    mirror, and each drain's Early factor E = 1 + (gds / I) (Vds - Vds0), the currents are
 
-        inp_side = Ip exp((tail - inp - vsg) / sp)     pair, tail to x
-        out_side = Ip exp((tail - out - vsg) / sp)     pair, tail to d
-        mirror   = Im exp((d - d0) / sm)               mirror, d to ground and x to ground
-        miller   = (x - nz) / R                        nulling resistor, x to nz
-        stage    = gm (x - x0) + gout (out - out0)     second stage and load, out to ground
+        inp_side = Ip exp((tail - inp - vsg) / sp) E1    pair, tail to x
+        out_side = Ip exp((tail - out - vsg) / sp) E2    pair, tail to d
+        mirror_d = Im exp((d - d0) / sm)                 mirror diode, d to ground
+        mirror_x = Im exp((d - d0) / sm) E4              mirror output, x to ground
+        miller   = (x - nz) / R                          nulling resistor, x to nz
+        stage    = gm (x - x0) + gout (out - out0)       second stage and load, out to ground
 
     and into the nodes
 
-        tail: It - inp_side - out_side    d: out_side - mirror    x: inp_side - mirror - miller
+        tail: It - inp_side - out_side    d: out_side - mirror_d    x: inp_side - mirror_x - miller
         nz: miller                        out: -stage
 
     Each pair and each half of the mirror is drawn alike, so the two halves share a law.
+    The rest voltages tail0, d0, x0 and out0 are those of the operating point where the
+    figures were read, so every Early factor is 1 there.
     """
 
     def __init__(self, tail_current, pair_current, pair_slope, source_gate, mirror_current, mirror_slope,
                  d_rest, stage_gm, output_conductance, x_rest, out_rest, null_resistance,
-                 capacitance, input_capacitance):
+                 capacitance, input_capacitance, pair_x_drain=0.0, pair_d_drain=0.0, mirror_x_drain=0.0):
         scalars = (tail_current, pair_current, pair_slope, mirror_current, mirror_slope, stage_gm,
                    output_conductance, null_resistance)
         if not all(math.isfinite(value) and value > 0 for value in scalars):
             raise FigureError(f"buffer needs positive currents, slopes, conductances and resistance, got {scalars}")
+        drains = (pair_x_drain, pair_d_drain, mirror_x_drain)
+        if not all(math.isfinite(value) and value >= 0 for value in drains):
+            raise FigureError(f"buffer needs drain conductances of zero or more, got {drains}")
         if not all(map(math.isfinite, (source_gate, d_rest, x_rest, out_rest))):
             raise FigureError("buffer rest voltages are not finite")
         capacitance = np.array(capacitance, float)
@@ -171,7 +186,9 @@ class Buffer:
         self.mirror_current, self.mirror_slope, self.d_rest = mirror_current, mirror_slope, d_rest
         self.stage_gm, self.output_conductance = stage_gm, output_conductance
         self.x_rest, self.out_rest = x_rest, out_rest
+        self.tail_rest = out_rest + source_gate
         self.null_resistance = null_resistance
+        self.pair_x_drain, self.pair_d_drain, self.mirror_x_drain = drains
         self.capacitance, self.input_capacitance = capacitance, input_capacitance
         self.inverse = np.linalg.inv(capacitance)
 
@@ -200,18 +217,32 @@ class Buffer:
             null_resistance=positive(figures, f"null_{name}_kohm") * 1e3,
             capacitance=[[capacitance(row, column) for column in NODES] for row in NODES],
             input_capacitance=[capacitance(row, "inp") for row in NODES],
+            pair_x_drain=figure(figures, f"gds_pair_x_{name}_us") * 1e-6,
+            pair_d_drain=figure(figures, f"gds_pair_d_{name}_us") * 1e-6,
+            mirror_x_drain=figure(figures, f"gds_mirror_x_{name}_us") * 1e-6,
         )
 
     def rest(self, inp):
-        """Node voltages at rest with the input at inp."""
+        """Node voltages at rest with the input at inp, by Newton's method from the rest
+        without drain conductance."""
         x = self.x_rest - self.output_conductance * (inp - self.out_rest) / self.stage_gm
-        return np.array([
+        state = np.array([
             inp + self.source_gate + self.pair_slope * math.log(self.tail_current / (2 * self.pair_current)),
             self.d_rest + self.mirror_slope * math.log(self.tail_current / (2 * self.mirror_current)),
             x,
             x,
             inp,
         ])
+        for _ in range(REST_ITERATIONS):
+            current, conductance = self.currents(state, inp)
+            try:
+                step = np.linalg.solve(conductance, -current)
+            except np.linalg.LinAlgError:
+                break
+            state = state + step
+            if np.max(np.abs(step)) < 1e-12:
+                return state
+        raise FigureError(f"buffer finds no rest at {inp:g} V")
 
     def currents(self, state, inp):
         """Currents into the nodes, and their Jacobian."""
@@ -219,25 +250,36 @@ class Buffer:
         inp_side, inp_slope = exponential((tail - inp - self.source_gate) / self.pair_slope)
         out_side, out_slope = exponential((tail - out - self.source_gate) / self.pair_slope)
         mirror, mirror_slope = exponential((d - self.d_rest) / self.mirror_slope)
-        inp_side, out_side = self.pair_current * inp_side, self.pair_current * out_side
-        mirror = self.mirror_current * mirror
+        inp_early, inp_early_slope = early(self.pair_x_drain, self.pair_current,
+                                           tail - x - (self.tail_rest - self.x_rest))
+        out_early, out_early_slope = early(self.pair_d_drain, self.pair_current,
+                                           tail - d - (self.tail_rest - self.d_rest))
+        x_early, x_early_slope = early(self.mirror_x_drain, self.mirror_current, x - self.x_rest)
+        inp_side, inp_slope = (self.pair_current * inp_side * inp_early,
+                               self.pair_current * inp_slope * inp_early / self.pair_slope)
+        out_side, out_slope = (self.pair_current * out_side * out_early,
+                               self.pair_current * out_slope * out_early / self.pair_slope)
+        mirror, mirror_slope = self.mirror_current * mirror, self.mirror_current * mirror_slope / self.mirror_slope
+        mirror_x = mirror * x_early
         miller = (x - nz) / self.null_resistance
         stage = self.stage_gm * (x - self.x_rest) + self.output_conductance * (out - self.out_rest)
         current = np.array([self.tail_current - inp_side - out_side,
                             out_side - mirror,
-                            inp_side - mirror - miller,
+                            inp_side - mirror_x - miller,
                             miller,
                             -stage])
 
-        g1 = self.pair_current * inp_slope / self.pair_slope
-        g2 = self.pair_current * out_slope / self.pair_slope
-        gm = self.mirror_current * mirror_slope / self.mirror_slope
+        # each side's current against its gate, source and drain
+        g1, g1_drain = inp_slope, inp_side / inp_early * inp_early_slope if inp_early else 0.0
+        g2, g2_drain = out_slope, out_side / out_early * out_early_slope if out_early else 0.0
         gc = 1 / self.null_resistance
-        jacobian = np.array([[-g1 - g2, 0, 0, 0, g2],
-                             [g2, -gm, 0, 0, -g2],
-                             [g1, -gm, -gc, gc, 0],
-                             [0, 0, gc, -gc, 0],
-                             [0, 0, -self.stage_gm, 0, -self.output_conductance]])
+        jacobian = np.array([
+            [-g1 - g1_drain - g2 - g2_drain, g2_drain, g1_drain, 0, g2],
+            [g2 + g2_drain, -g2_drain - mirror_slope, 0, 0, -g2],
+            [g1 + g1_drain, -mirror_slope * x_early, -g1_drain - mirror * x_early_slope - gc, gc, 0],
+            [0, 0, gc, -gc, 0],
+            [0, 0, -self.stage_gm, 0, -self.output_conductance],
+        ])
         return current, jacobian
 
     def solve(self, time, start, final, input_time_constant=0.0, max_evaluations=MAX_EVALUATIONS):
@@ -290,25 +332,27 @@ class Buffer:
 
 
 def settling_time(delay, start, final, buffer, input_time_constant=0.0, tolerance=TOLERANCE):
-    """Select edge to the last entry into final +- tolerance: the delay until the new
-    switch conducts, then the buffer's response."""
+    """Select edge to the last entry into the output's rest +- tolerance: the delay until
+    the new switch conducts, then the buffer's response."""
     time = np.arange(0, HORIZON + TIME_STEP / 2, TIME_STEP)
     output = buffer.response(time, start, final, input_time_constant)
+    settled = buffer.rest(final)[NODES.index("out")]
     try:
-        response = settle.settle_time(time, output, 0.0, HORIZON - 10 * TIME_STEP, final, tolerance)
+        response = settle.settle_time(time, output, 0.0, HORIZON - 10 * TIME_STEP, settled, tolerance)
     except settle.MeasurementError as error:
         raise FigureError(f"modelled step does not settle: {error}") from None
     return delay + response
 
 
 def settling_residual(delay, start, final, buffer, input_time_constant=0.0, sample_time=SAMPLE_TIME):
-    """Output error at the sample time after the select edge."""
+    """Output error at the sample time after the select edge, against the output's rest,
+    since the systematic offset is a term of its own."""
     after_on = sample_time - delay
     if after_on <= 0:
         return start - final
     time = np.linspace(0, after_on, max(2, int(after_on / TIME_STEP) + 1))
     output = buffer.response(time, start, final, input_time_constant)
-    return output[-1] - final
+    return output[-1] - buffer.rest(final)[NODES.index("out")]
 
 
 def settle_error_pct(model, transistors):

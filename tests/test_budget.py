@@ -240,7 +240,9 @@ def block_figures(delay_rise=60.0, delay_fall=60.0):
                         f"x_{name}_v": 0.52, f"id_pair_{name}_ua": 5.0, f"id_mirror_{name}_ua": 5.0,
                         f"offset_{name}_mv": -0.1, f"gm_pair_{name}_us": 100.0,
                         f"gm_mirror_{name}_us": 120.0, f"gm_stage_{name}_us": 500.0,
-                        f"g_out_{name}_us": 4.0, f"null_{name}_kohm": 5.3, f"noise_{name}_uv": 170.0})
+                        f"g_out_{name}_us": 4.0, f"null_{name}_kohm": 5.3, f"gds_pair_x_{name}_us": 4.9,
+                        f"gds_pair_d_{name}_us": 4.8, f"gds_mirror_x_{name}_us": 0.8,
+                        f"noise_{name}_uv": 170.0})
         for row, columns in NODE_CAPACITANCE.items():
             figures.update({f"cap_{row}_{column}_{name}_pf": value for column, value in columns.items()})
     return figures
@@ -255,6 +257,7 @@ def test_buffer_takes_each_figure_in_its_place():
     assert read.stage_gm == pytest.approx(500e-6)
     assert read.output_conductance == pytest.approx(4e-6)
     assert read.null_resistance == pytest.approx(5.3e3)
+    assert (read.pair_x_drain, read.pair_d_drain, read.mirror_x_drain) == pytest.approx((4.9e-6, 4.8e-6, 0.8e-6))
     # rows and columns in the order of budget.NODES, both ways round where they differ
     out, x, tail = (budget.NODES.index(node) for node in ("out", "x", "tail"))
     assert read.capacitance[out, x] == pytest.approx(-2.1e-12)
@@ -265,13 +268,43 @@ def test_buffer_takes_each_figure_in_its_place():
     assert read.input_capacitance[x] == pytest.approx(-0.16e-12)
 
 
-def test_buffer_rests_at_its_input_with_every_current_balanced():
+def test_buffer_rests_near_its_input_with_every_current_balanced():
     read = budget.Buffer.from_figures(block_figures(), 0.4)
     for inp in (0.2, 0.4, 0.6):
         nodes = read.rest(inp)
         current, _ = read.currents(nodes, inp)
-        assert nodes[budget.NODES.index("out")] == inp
+        assert nodes[budget.NODES.index("out")] == pytest.approx(inp, abs=1e-3)
         assert np.max(np.abs(current)) < 1e-15
+
+
+def test_currents_have_the_jacobian_of_their_differences():
+    read = budget.Buffer.from_figures(block_figures(), 0.4)
+    state = read.rest(0.4) + np.array([-0.05, -0.03, 0.02, 0.01, -0.04])
+    _, jacobian = read.currents(state, 0.35)
+    for column in range(5):
+        nudge = np.zeros(5)
+        nudge[column] = 1e-7
+        ahead, _ = read.currents(state + nudge, 0.35)
+        behind, _ = read.currents(state - nudge, 0.35)
+        assert (ahead - behind) / 2e-7 == pytest.approx(jacobian[:, column], rel=1e-5, abs=1e-12)
+
+
+def test_early_factor_grows_with_the_drain_voltage_and_stops_at_zero():
+    assert budget.early(5e-6, 5e-6, 0.1) == pytest.approx((1.1, 1.0))
+    assert budget.early(1e-6, 5e-6, -0.5) == pytest.approx((0.9, 0.2))
+    assert budget.early(5e-6, 5e-6, -1.5) == (0.0, 0.0)
+
+
+def test_drain_conductance_leaves_the_static_error_of_the_loop_gain():
+    # With the x node's conductance gds1 + gds4, the first stage's gain is gm1 / (gds1 + gds4),
+    # so the output rests (inp - out0) / (1 + A1 A2) short of the input, for a small move.
+    gain = buffer(stage_gm=1e-3, output_conductance=10e-6, pair_x_drain=5e-6, pair_d_drain=5e-6,
+                  mirror_x_drain=1e-6)
+    loop_gain = (PAIR_CURRENT / SLOPE) / (5e-6 + 1e-6) * (1e-3 / 10e-6)
+    for inp in (0.59, 0.61):
+        shortfall = inp - gain.rest(inp)[budget.NODES.index("out")]
+        assert shortfall == pytest.approx((inp - 0.6) / (1 + loop_gain), rel=0.05)
+    assert gain.rest(0.6)[budget.NODES.index("out")] == pytest.approx(0.6, abs=1e-9)
 
 
 @pytest.mark.parametrize("delays, previous", [((1900.0, 60.0), 0.2), ((60.0, 1900.0), 0.6)])
@@ -291,7 +324,8 @@ def test_a_settled_channel_is_offset_and_noise():
 
 
 @pytest.mark.parametrize("name", ["gm_stage_0v40_us", "g_out_0v40_us", "null_0v40_kohm", "cap_out_nz_0v40_pf",
-                                  "cap_tail_inp_0v40_pf", "d_0v40_v", "x_0v40_v", "id_mirror_0v40_ua"])
+                                  "cap_tail_inp_0v40_pf", "d_0v40_v", "x_0v40_v", "id_mirror_0v40_ua",
+                                  "gds_pair_x_0v40_us", "gds_mirror_x_0v40_us"])
 @pytest.mark.parametrize("value", [None, "nan", "inf", "garbled"])
 def test_missing_or_garbled_block_figure_fails(name, value):
     figures = block_figures()
@@ -304,7 +338,7 @@ def test_missing_or_garbled_block_figure_fails(name, value):
 
 
 @pytest.mark.parametrize("name", ["gm_stage_0v40_us", "g_out_0v40_us", "null_0v40_kohm", "cap_x_x_0v40_pf",
-                                  "gm_mirror_0v40_us"])
+                                  "gm_mirror_0v40_us", "gds_pair_d_0v40_us"])
 def test_negative_block_figure_fails(name):
     figures = block_figures()
     figures[name] = -3.0
@@ -355,7 +389,9 @@ def node_output(nulling_current=-189.0):
             capacitance = {row: NODE_CAPACITANCE[row][column] + vin for row in rows}
             conductance = dict.fromkeys(rows, 0.0)
             if column == "x":
-                conductance["out"] = 509.0 + vin
+                conductance.update(tail=-4.9, x=189.0 + 4.9 + 0.8, nz=-189.0, out=509.0 + vin)
+            elif column == "d":
+                conductance["tail"] = -4.8
             elif column == "nz":
                 conductance["x"] = nulling_current
             elif column == "out":
@@ -374,6 +410,9 @@ def test_node_records_give_the_capacitance_matrix_and_the_second_stage():
     assert figures["gm_stage_0v60_us"] == pytest.approx(509.6)
     assert figures["g_out_0v40_us"] == pytest.approx(4.67)
     assert figures["null_0v40_kohm"] == pytest.approx(1e3 / 189.0)
+    assert figures["gds_pair_x_0v40_us"] == pytest.approx(4.9)
+    assert figures["gds_pair_d_0v40_us"] == pytest.approx(4.8)
+    assert figures["gds_mirror_x_0v40_us"] == pytest.approx(0.8)
     assert len([name for name in figures if name.startswith("cap_") and name.endswith("0v40_pf")]) == 30
 
 
