@@ -130,6 +130,7 @@ def ota_sizes(netlist):
         "pair_inn": side(devices, "pfet_01v8", "inn", "d"),
         "mirror_d": side(devices, "nfet_01v8", "d", "d"),
         "mirror_x": side(devices, "nfet_01v8", "d", "x"),
+        "stage": side(devices, "nfet_01v8", "x", "out"),
     }
 
 
@@ -318,10 +319,11 @@ def measure(voltages):
     figures.update(by_input(rows, "model_switch", voltages, keys, units))
 
     # Buffer
-    substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"])}
+    substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"]),
+                     "STAGE": replica(sizes["stage"])}
     output = simulate("model_ota", substitutions=substitutions)
-    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "tail", "d", "x")
-    units = ("mv", "us", "us", "ua", "ua", "v", "v", "v")
+    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "gm_stage_replica", "id_stage", "tail", "d", "x")
+    units = ("mv", "us", "us", "ua", "ua", "us", "ua", "v", "v", "v")
     rows = records(output, "model_ota", "ota", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
     figures.update(by_input(rows, "model_ota", voltages, keys, units))
     figures.update(single(records(output, "model_ota", "slew", ("slew_rise_v_per_us", "slew_fall_v_per_us")), "slew"))

@@ -135,6 +135,14 @@ def early(conductance, current, change):
     return factor, conductance / current
 
 
+def law(current, slope, drive, drain_conductance=0.0, drain_change=0.0):
+    """A device in weak inversion, I exp(drive / slope) times its Early factor, and the
+    current's slopes against the drive and against the drain voltage."""
+    value, value_slope = exponential(drive / slope)
+    factor, factor_slope = early(drain_conductance, current, drain_change)
+    return current * value * factor, current * value_slope * factor / slope, current * value * factor_slope
+
+
 class Buffer:
     """The buffer in unity gain, with the node voltages tail, d, x, nz and out as states.
 
@@ -147,22 +155,25 @@ class Buffer:
         mirror_d = Im exp((d - d0) / sm)                 mirror diode, d to ground
         mirror_x = Im exp((d - d0) / sm) E4              mirror output, x to ground
         miller   = (x - nz) / R                          nulling resistor, x to nz
-        stage    = gm (x - x0) + gout (out - out0)       second stage and load, out to ground
+        stage    = gm ss (exp((x - x0) / ss) - 1)        second stage and load, out to ground
+                   + gout (out - out0)
 
     and into the nodes
 
         tail: It - inp_side - out_side    d: out_side - mirror_d    x: inp_side - mirror_x - miller
         nz: miller                        out: -stage
 
-    Each pair and each half of the mirror is drawn alike, so the two halves share a law.
+    Each pair and each half of the mirror is drawn alike, so the two halves share a law. The
+    second stage's device copies the mirror's current density, so it has an exponential law
+    too, with its slope ss from a replica and its gm as the drawn stage shows it.
     The rest voltages tail0, d0, x0 and out0 are those of the operating point where the
     figures were read, so every Early factor is 1 there.
     """
 
     def __init__(self, tail_current, pair_current, pair_slope, source_gate, mirror_current, mirror_slope,
-                 d_rest, stage_gm, output_conductance, x_rest, out_rest, null_resistance,
+                 d_rest, stage_gm, stage_slope, output_conductance, x_rest, out_rest, null_resistance,
                  capacitance, input_capacitance, pair_x_drain=0.0, pair_d_drain=0.0, mirror_x_drain=0.0):
-        scalars = (tail_current, pair_current, pair_slope, mirror_current, mirror_slope, stage_gm,
+        scalars = (tail_current, pair_current, pair_slope, mirror_current, mirror_slope, stage_gm, stage_slope,
                    output_conductance, null_resistance)
         if not all(math.isfinite(value) and value > 0 for value in scalars):
             raise FigureError(f"buffer needs positive currents, slopes, conductances and resistance, got {scalars}")
@@ -184,7 +195,7 @@ class Buffer:
         self.tail_current, self.pair_current, self.pair_slope = tail_current, pair_current, pair_slope
         self.source_gate = source_gate
         self.mirror_current, self.mirror_slope, self.d_rest = mirror_current, mirror_slope, d_rest
-        self.stage_gm, self.output_conductance = stage_gm, output_conductance
+        self.stage_gm, self.stage_slope, self.output_conductance = stage_gm, stage_slope, output_conductance
         self.x_rest, self.out_rest = x_rest, out_rest
         self.tail_rest = out_rest + source_gate
         self.null_resistance = null_resistance
@@ -211,6 +222,7 @@ class Buffer:
             mirror_slope=mirror_current / (positive(figures, f"gm_mirror_{name}_us") * 1e-6),
             d_rest=figure(figures, f"d_{name}_v"),
             stage_gm=positive(figures, f"gm_stage_{name}_us") * 1e-6,
+            stage_slope=positive(figures, f"id_stage_{name}_ua") / positive(figures, f"gm_stage_replica_{name}_us"),
             output_conductance=positive(figures, f"g_out_{name}_us") * 1e-6,
             x_rest=figure(figures, f"x_{name}_v"),
             out_rest=voltage,
@@ -225,7 +237,9 @@ class Buffer:
     def rest(self, inp):
         """Node voltages at rest with the input at inp, by Newton's method from the rest
         without drain conductance."""
-        x = self.x_rest - self.output_conductance * (inp - self.out_rest) / self.stage_gm
+        # the guess stays inside the stage's law however far inp is from out0
+        sunk = -self.output_conductance * (inp - self.out_rest) / (self.stage_gm * self.stage_slope)
+        x = self.x_rest + self.stage_slope * math.log(max(1 + sunk, 1e-3))
         state = np.array([
             inp + self.source_gate + self.pair_slope * math.log(self.tail_current / (2 * self.pair_current)),
             self.d_rest + self.mirror_slope * math.log(self.tail_current / (2 * self.mirror_current)),
@@ -247,38 +261,29 @@ class Buffer:
     def currents(self, state, inp):
         """Currents into the nodes, and their Jacobian."""
         tail, d, x, nz, out = state
-        inp_side, inp_slope = exponential((tail - inp - self.source_gate) / self.pair_slope)
-        out_side, out_slope = exponential((tail - out - self.source_gate) / self.pair_slope)
-        mirror, mirror_slope = exponential((d - self.d_rest) / self.mirror_slope)
-        inp_early, inp_early_slope = early(self.pair_x_drain, self.pair_current,
-                                           tail - x - (self.tail_rest - self.x_rest))
-        out_early, out_early_slope = early(self.pair_d_drain, self.pair_current,
-                                           tail - d - (self.tail_rest - self.d_rest))
-        x_early, x_early_slope = early(self.mirror_x_drain, self.mirror_current, x - self.x_rest)
-        inp_side, inp_slope = (self.pair_current * inp_side * inp_early,
-                               self.pair_current * inp_slope * inp_early / self.pair_slope)
-        out_side, out_slope = (self.pair_current * out_side * out_early,
-                               self.pair_current * out_slope * out_early / self.pair_slope)
-        mirror, mirror_slope = self.mirror_current * mirror, self.mirror_current * mirror_slope / self.mirror_slope
-        mirror_x = mirror * x_early
+        inp_side, g1, g1_drain = law(self.pair_current, self.pair_slope, tail - inp - self.source_gate,
+                                     self.pair_x_drain, tail - x - (self.tail_rest - self.x_rest))
+        out_side, g2, g2_drain = law(self.pair_current, self.pair_slope, tail - out - self.source_gate,
+                                     self.pair_d_drain, tail - d - (self.tail_rest - self.d_rest))
+        mirror_d, gm3, _ = law(self.mirror_current, self.mirror_slope, d - self.d_rest)
+        mirror_x, gm4, g4_drain = law(self.mirror_current, self.mirror_slope, d - self.d_rest,
+                                      self.mirror_x_drain, x - self.x_rest)
         miller = (x - nz) / self.null_resistance
-        stage = self.stage_gm * (x - self.x_rest) + self.output_conductance * (out - self.out_rest)
+        stage, gm6, _ = law(self.stage_gm * self.stage_slope, self.stage_slope, x - self.x_rest)
+        stage += -self.stage_gm * self.stage_slope + self.output_conductance * (out - self.out_rest)
         current = np.array([self.tail_current - inp_side - out_side,
-                            out_side - mirror,
+                            out_side - mirror_d,
                             inp_side - mirror_x - miller,
                             miller,
                             -stage])
 
-        # each side's current against its gate, source and drain
-        g1, g1_drain = inp_slope, inp_side / inp_early * inp_early_slope if inp_early else 0.0
-        g2, g2_drain = out_slope, out_side / out_early * out_early_slope if out_early else 0.0
-        gc = 1 / self.null_resistance
+        gc, go = 1 / self.null_resistance, self.output_conductance
         jacobian = np.array([
             [-g1 - g1_drain - g2 - g2_drain, g2_drain, g1_drain, 0, g2],
-            [g2 + g2_drain, -g2_drain - mirror_slope, 0, 0, -g2],
-            [g1 + g1_drain, -mirror_slope * x_early, -g1_drain - mirror * x_early_slope - gc, gc, 0],
+            [g2 + g2_drain, -g2_drain - gm3, 0, 0, -g2],
+            [g1 + g1_drain, -gm4, -g1_drain - g4_drain - gc, gc, 0],
             [0, 0, gc, -gc, 0],
-            [0, 0, -self.stage_gm, 0, -self.output_conductance],
+            [0, 0, -gm6, 0, -go],
         ])
         return current, jacobian
 

@@ -12,7 +12,7 @@ import budget  # noqa: E402
 
 # BUFFER
 # A buffer whose loop is one pole at gm / Cm = 2e7 rad/s: the tail, mirror and x nodes
-# are small, and the second stage is fast.
+# are small, and the second stage is fast, and close to linear over x's excursions.
 STEP = 0.4  # V, the channel switch of the settling bench
 PAIR_CURRENT = 5e-6
 SLOPE = 0.05  # V, n UT of the pair and of the mirror
@@ -31,7 +31,7 @@ def capacitances(tail=0.01e-12, d=0.01e-12, x=0.1e-12, miller=MILLER, out=2e-12)
 def buffer(**changes):
     values = dict(tail_current=2 * PAIR_CURRENT, pair_current=PAIR_CURRENT, pair_slope=SLOPE, source_gate=0.6,
                   mirror_current=PAIR_CURRENT, mirror_slope=SLOPE, d_rest=0.4, stage_gm=10e-3,
-                  output_conductance=1e-6, x_rest=0.5, out_rest=0.6, null_resistance=100.0,
+                  stage_slope=1.0, output_conductance=1e-6, x_rest=0.5, out_rest=0.6, null_resistance=100.0,
                   capacitance=capacitances(), input_capacitance=np.zeros(5))
     values.update(changes)
     return budget.Buffer(**values)
@@ -240,6 +240,7 @@ def block_figures(delay_rise=60.0, delay_fall=60.0):
                         f"x_{name}_v": 0.52, f"id_pair_{name}_ua": 5.0, f"id_mirror_{name}_ua": 5.0,
                         f"offset_{name}_mv": -0.1, f"gm_pair_{name}_us": 100.0,
                         f"gm_mirror_{name}_us": 120.0, f"gm_stage_{name}_us": 500.0,
+                        f"id_stage_{name}_ua": 30.0, f"gm_stage_replica_{name}_us": 600.0,
                         f"g_out_{name}_us": 4.0, f"null_{name}_kohm": 5.3, f"gds_pair_x_{name}_us": 4.9,
                         f"gds_pair_d_{name}_us": 4.8, f"gds_mirror_x_{name}_us": 0.8,
                         f"noise_{name}_uv": 170.0})
@@ -255,6 +256,7 @@ def test_buffer_takes_each_figure_in_its_place():
     assert read.mirror_slope == pytest.approx(5.0 / 120.0)
     assert read.source_gate == pytest.approx(0.65)
     assert read.stage_gm == pytest.approx(500e-6)
+    assert read.stage_slope == pytest.approx(30.0 / 600.0)
     assert read.output_conductance == pytest.approx(4e-6)
     assert read.null_resistance == pytest.approx(5.3e3)
     assert (read.pair_x_drain, read.pair_d_drain, read.mirror_x_drain) == pytest.approx((4.9e-6, 4.8e-6, 0.8e-6))
@@ -293,6 +295,15 @@ def test_early_factor_grows_with_the_drain_voltage_and_stops_at_zero():
     assert budget.early(5e-6, 5e-6, 0.1) == pytest.approx((1.1, 1.0))
     assert budget.early(1e-6, 5e-6, -0.5) == pytest.approx((0.9, 0.2))
     assert budget.early(5e-6, 5e-6, -1.5) == (0.0, 0.0)
+
+
+def test_second_stage_rests_on_its_exponential_law():
+    # gm ss (exp((x - x0) / ss) - 1) = -gout (out - out0), with out at the input
+    slope = 0.04
+    stage = buffer(stage_gm=500e-6, stage_slope=slope, output_conductance=50e-6)
+    for inp in (0.2, 0.9):
+        x = stage.rest(inp)[budget.NODES.index("x")]
+        assert x - 0.5 == pytest.approx(slope * math.log(1 - 50e-6 * (inp - 0.6) / (500e-6 * slope)), rel=1e-6)
 
 
 def test_drain_conductance_leaves_the_static_error_of_the_loop_gain():
@@ -446,6 +457,7 @@ X4 tail tail tail tail sky130_fd_pr__pfet_01v8 ad=5.8 pd=40.58 as=0 ps=0 w=20 l=
 X5 vss d d vss sky130_fd_pr__nfet_01v8 ad=2.175 pd=15.29 as=2.175 ps=15.29 w=15 l=2
 X6 x d vss vss sky130_fd_pr__nfet_01v8 ad=2.175 pd=15.29 as=2.175 ps=15.29 w=15 l=2
 X7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=15 l=2
+X8 vss x out vss sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24 l=2
 .ends
 """
 
@@ -462,6 +474,7 @@ def test_pair_and_mirror_areas_from_an_extraction_skip_dummies(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(EXTRACTED)
     sizes = blocks.ota_sizes(path)
+    assert sizes["stage"] == {"area": 48.0, "width": 24.0, "length": 2.0, "fingers": 1}
     assert sizes["pair_inp"] == {"area": 10.0, "width": 40.0, "length": 0.25, "fingers": 2}
     assert sizes["pair_inn"]["area"] == 5.0
     assert sizes["mirror_d"]["area"] == 30.0
