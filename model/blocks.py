@@ -130,6 +130,7 @@ def ota_sizes(netlist):
         "pair_inn": side(devices, "pfet_01v8", "inn", "d"),
         "mirror_d": side(devices, "nfet_01v8", "d", "d"),
         "mirror_x": side(devices, "nfet_01v8", "d", "x"),
+        "stage": side(devices, "nfet_01v8", "x", "out"),
     }
 
 
@@ -262,19 +263,46 @@ def noise_spectrum(path):
     return frequency, density
 
 
-def loop_response(path):
-    """Frequency and complex loop gain, as wrdata writes a complex vector."""
-    frequency, real, imaginary = columns(path, ("frequency", "real", "imaginary"))
-    return frequency, real + 1j * imaginary
-
-
 # BLOCK FIGURES
+def node_figures(output, voltages):
+    """dQ/dV between the buffer's nodes, one column for each driven node, and the
+    conductances that the model takes from them: the second stage's gm, the output
+    conductance, the nulling resistor and the drain conductances of the pair and the mirror."""
+    rows, columns = ("tail", "d", "x", "nz", "out"), ("inp", "tail", "d", "x", "nz", "out")
+    keys, units = rows * 2, ("pf",) * len(rows) + ("us",) * len(rows)
+    fields = ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units))
+    driven = {column: by_input(records(output, "model_nodes", f"drive_{column}", fields), "model_nodes",
+                               voltages, keys, units) for column in columns}
+    figures = {}
+    for voltage in voltages:
+        name = label(voltage)
+
+        def admittance(row, column, unit):
+            return driven[column][f"{row}_{name}_{unit}"]
+
+        for column in columns:
+            for row in rows:
+                figures[f"cap_{row}_{column}_{name}_pf"] = admittance(row, column, "pf")
+
+        # Each conductance is the current that a held node takes while another is driven:
+        # x takes -1 / R from nz, and the tail takes -gds from the drain of each pair device.
+        nulling = -admittance("x", "nz", "us")
+        if not nulling > 0:
+            raise SimulationError(f"model_nodes: no conductance from nz to x at {voltage:g} V")
+        figures[f"null_{name}_kohm"] = 1e3 / nulling
+        figures[f"gm_stage_{name}_us"] = admittance("out", "x", "us")
+        figures[f"g_out_{name}_us"] = admittance("out", "out", "us")
+        figures[f"gds_pair_x_{name}_us"] = -admittance("tail", "x", "us")
+        figures[f"gds_pair_d_{name}_us"] = -admittance("tail", "d", "us")
+        figures[f"gds_mirror_x_{name}_us"] = (admittance("x", "x", "us") - nulling
+                                              - figures[f"gds_pair_x_{name}_us"])
+    return figures
+
+
 def measure(voltages):
-    """Block figures at the run's corner, and the output noise spectrum and the loop gain at
-    each input."""
+    """Block figures at the run's corner, and the output noise spectrum at each input."""
     folder = run_folder()
-    for stale in ["settling.txt", "settling_ref.txt"] + [f"{kind}_{voltage:.2f}.txt" for voltage in voltages
-                                                          for kind in ("noise", "loop")]:
+    for stale in ["settling.txt", "settling_ref.txt"] + [f"noise_{voltage:.2f}.txt" for voltage in voltages]:
         (folder / stale).unlink(missing_ok=True)
     sizes = ota_sizes(setting("SIGNOFF_NETLIST"))
     listed = " ".join(f"{voltage:.2f}" for voltage in voltages)
@@ -291,19 +319,21 @@ def measure(voltages):
     figures.update(by_input(rows, "model_switch", voltages, keys, units))
 
     # Buffer
-    substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"])}
+    substitutions = {"INPUTS": listed, "PAIR": replica(sizes["pair_inp"]), "MIRROR": replica(sizes["mirror_d"]),
+                     "STAGE": replica(sizes["stage"])}
     output = simulate("model_ota", substitutions=substitutions)
-    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "tail")
-    units = ("mv", "us", "us", "ua", "ua", "v")
+    keys = ("offset", "gm_pair", "gm_mirror", "id_pair", "id_mirror", "gm_stage_replica", "id_stage", "tail", "d", "x")
+    units = ("mv", "us", "us", "ua", "ua", "us", "ua", "v", "v", "v")
     rows = records(output, "model_ota", "ota", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
     figures.update(by_input(rows, "model_ota", voltages, keys, units))
     figures.update(single(records(output, "model_ota", "slew", ("slew_rise_v_per_us", "slew_fall_v_per_us")), "slew"))
-    figures.update(single(records(output, "model_ota", "nodes", ("tail_pf", "mirror_pf")), "nodes"))
+
+    output = simulate("model_nodes", substitutions={"INPUTS": listed})
+    figures.update(node_figures(output, voltages))
 
     output = simulate("model_loop", substitutions={"INPUTS": listed})
     figures.update(by_input(records(output, "model_loop", "loop", ("vin", "gbw_mhz", "pm_deg")),
                             "model_loop", voltages, ("gbw", "pm"), ("mhz", "deg")))
-    loops = {voltage: loop_response(folder / f"loop_{voltage:.2f}.txt") for voltage in voltages}
 
     # Noise of the whole channel
     output = simulate("model_noise", substitutions={"INPUTS": listed})
@@ -313,4 +343,4 @@ def measure(voltages):
     # Whole chain, the settling bench itself
     simulate("settling")
     figures.update(settle.measure(folder))
-    return figures, spectra, loops
+    return figures, spectra
