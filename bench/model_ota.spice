@@ -1,4 +1,4 @@
-amux4 model: buffer offset, transconductances, rest voltages and slew rate
+amux4 model: buffer offset, transconductances and rest voltages
 
 .include bench/conditions.spice
 
@@ -10,8 +10,7 @@ vdd vdd 0 {vdd}
 iib vdd ibias 10u
 
 * INPUT AND LOAD
-* A 0.2 V to 0.6 V step at 100 ns and back at 1600 ns, with 2 ns edges.
-vsrc src 0 dc 0.2 pwl(0 0.2 100n 0.2 102n 0.6 1600n 0.6 1602n 0.2)
+vsrc src 0 0.4
 rsrc src inp 1k
 xload out 0 sampling_load
 
@@ -46,24 +45,6 @@ foreach vin @INPUTS@
   echo "ota vin=$vin offset_mv=$&offset_mv gm_pair_us=$&gm_pair_us gm_mirror_us=$&gm_mirror_us id_pair_ua=$&id_pair_ua id_mirror_ua=$&id_mirror_ua gm_stage_replica_us=$&gm_stage_replica_us id_stage_ua=$&id_stage_ua tail_v=$&tail_v d_v=$&d_v x_v=$&x_v"
   destroy all
 end
-
-* SLEW
-* Mean dV/dt between 20% and 80% of each step.
-alter vsrc dc = 0.2
-save out
-tran 0.5n 3100n 0 1n
-meas tran low find v(out) at=99n
-meas tran high find v(out) at=1599n
-let step = high - low
-let level20 = low + 0.2 * step
-let level80 = low + 0.8 * step
-meas tran rise20 when v(out) = level20 rise=1
-meas tran rise80 when v(out) = level80 rise=1
-meas tran fall80 when v(out) = level80 fall=1 from=1600n
-meas tran fall20 when v(out) = level20 fall=1 from=1600n
-let slew_rise_v_per_us = 0.6 * step / (rise80 - rise20) / 1e6
-let slew_fall_v_per_us = 0.6 * step / (fall20 - fall80) / 1e6
-echo "slew slew_rise_v_per_us=$&slew_rise_v_per_us slew_fall_v_per_us=$&slew_fall_v_per_us"
 .endc
 
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, again later from the plan and the specification alone, a third time once the first cut had been run at the corners and at crossings, and a fourth time once the specification was built and signed off. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
+The plan was reviewed before any circuit existed, again later from the plan and the specification alone, a third time once the first cut had been run at the corners and at crossings, a fourth time once the specification was built and signed off, and a fifth time once the whole macro was drawn. Each finding below has the case that failed, its severity, what was done, and the test or run that now covers it. A test named as a row is a row of ``signoff/amux4.toml`` and is judged by every ``signoff run``.
 
 Findings of the first review
 ----------------------------
@@ -140,7 +140,7 @@ Cases of the review of the first cut
      - The settling budget used 1.8 V/us of slew where 10 uA into 3.5 pF gives 2.8 V/us.
      - Minor
      - Every settling term of the model comes from a block bench at the same corner.
-     - Bench ``model`` takes the dead time and pedestal from ``bench/model_switch.spice``, the slew rate as dV/dt on a step from ``bench/model_ota.spice`` (the mean dV/dt from 20% to 80% of a 0.4 V step, 1.45 V/us at ss_hot), and the loop from ``bench/model_loop.spice``, all through $SIGNOFF_NETLIST at the corner of the run, and prints each of them. Row ``model_agreement``.
+     - Bench ``model`` takes the dead time and pedestal from ``bench/model_switch.spice``, the pair's and mirror's currents and slopes from ``bench/model_ota.spice``, and the buffer's node capacitances, conductances, nulling resistor and second-stage transconductance from ``bench/model_nodes.spice``, all through $SIGNOFF_NETLIST at the corner of the run, and prints each of them. The slew is no longer a figure of its own but follows from the tail current and the node capacitances. Row ``model_agreement``.
    * - V7
      - The comment beside the pfet switch said that the feedthrough cancels. Only the overlap feedthrough does, and the nfet's channel charge leaves a pedestal on com.
      - Minor
@@ -204,3 +204,61 @@ Findings of the review of the built specification
      - Minor
      - Bench ``model_switch`` measures, at each input, the current into the on channel's clamps and the current that flows on through its switch into com (off switches and keeper), with the off channels at the far end of the range, and the term adds each times its own path. The pedestal is now counted once, as its own share of the response.
      - Bench ``model``, terms ``leakage_mv`` and ``injection_mv``, and the model's tests.
+
+Findings of the review of the drawn macro
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ff_hot the buffer had 59.8 degrees of phase margin. The falling 0.6 V to 0.2 V step undershot 22 mV and rang back through +1.95 mV before it settled at 487 ns, so its settling time sat on a ring near the 1 mV band, and the model, which settled at 366 ns, was 24.7% fast.
+     - Serious
+     - The Miller capacitor is 5.4 pF (three 30 um MIM units, from 4.4 pF) and the nulling resistor 32 um long (from 24 um). The model solves the buffer's nodes (tail, d, x, nz, out) from its block figures in place of a fitted loop, so the mirror's recovery after the slew is in its equations. Both are recorded in the design notes.
+     - Rows ``phase_margin_goal`` (66 degrees) of ``signoff/amux4.toml`` on the extracted cells fed through the on channel and of ``signoff/amux_ota.toml``, row ``model_agreement`` at every corner, and ``make crossings`` with the same 66 degree row.
+   * - B2
+     - A keep-alive current that holds the mirror's gate node up during the slew must be about 2 uA, which grows the mirror's offset and takes the DC error past the 3 mV stretch at ff_cold, and the binned-constant run further.
+     - Serious
+     - Nothing is added to the mirror. The damping comes from the capacitor and the resistor, whose design was judged at ff_cold on the DC error with both pfet mismatch constants.
+     - Rows ``dc_error`` and ``dc_error_stretch`` at every corner, and ``make sensitivity``.
+   * - B3
+     - The power-down plan runs the wake count from an enable edge that the controller can miss (an enable released with rst_n, a short low pulse at a slow clock, a bench current that returns late).
+     - Serious
+     - Open. It is taken up with the power-down mode, which is not built.
+     - None yet.
+   * - B4
+     - Each ain pin is a 0.3 um metal2 strip and vdd and vss are small pins, so a chip router may join them with a minimum-width wire that a charged-device pulse would fuse, and no bench sees that wire.
+     - Serious
+     - Open. It is taken up with the primary pad clamp (``signoff/pending``, amux_pad).
+     - None yet.
+   * - B5
+     - Eight slices double the column's rails, about 5.7 V per ampere of a charged-device pulse across the far slices, and no row of the plan would check amux8 against the pulse.
+     - Serious
+     - Open. It is taken up with amux8 (``signoff/pending``, amux8).
+     - None yet.
+   * - B6
+     - The LEF abstract listed the macro's drawn metal, so a chip router could drop a wire into a gap between the OTA's nets, and nothing said whether metal5 may cross the macro.
+     - Minor
+     - Magic writes the abstract with ``lef write -hide``, and specks painted only for the abstract stretch the li1, metal1 and metal2 obstruction to the macro's outline and put a metal5 obstruction over the OTA and its rings. The datasheet states where metal5 may cross.
+     - The LEF check of ``signoff/amux4_macro.toml``.
+   * - B7
+     - The six layout scripts repeated the same drawing helpers under different names.
+     - Minor
+     - The helpers are in ``layout/draw.tcl``, which every script sources. The GDS of every cell was compared layer by layer before and after and was the same.
+     - DRC and LVS of every configuration of kind analog.
+   * - B8
+     - The crossings were run on the schematics before the layout phase.
+     - Minor
+     - ``make crossings`` runs on the extracted cells and macro, as ``signoff/amux4.toml`` lists them, with the 66 degree row added.
+     - ``doc/crossings.rst``.
+   * - B9
+     - Clamping vbn in power-down leaves the bench current flowing through R1 of amux_bias, and the primary vdd diode changes the supply-off figures. amux8's loop bench must feed the OTA through seven off channels.
+     - Minor
+     - Open, for the power-down mode, the pad clamp and amux8.
+     - None yet.

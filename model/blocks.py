@@ -326,14 +326,9 @@ def measure(voltages):
     units = ("mv", "us", "us", "ua", "ua", "us", "ua", "v", "v", "v")
     rows = records(output, "model_ota", "ota", ("vin",) + tuple(f"{key}_{unit}" for key, unit in zip(keys, units)))
     figures.update(by_input(rows, "model_ota", voltages, keys, units))
-    figures.update(single(records(output, "model_ota", "slew", ("slew_rise_v_per_us", "slew_fall_v_per_us")), "slew"))
 
     output = simulate("model_nodes", substitutions={"INPUTS": listed})
     figures.update(node_figures(output, voltages))
-
-    output = simulate("model_loop", substitutions={"INPUTS": listed})
-    figures.update(by_input(records(output, "model_loop", "loop", ("vin", "gbw_mhz", "pm_deg")),
-                            "model_loop", voltages, ("gbw", "pm"), ("mhz", "deg")))
 
     # Noise of the whole channel
     output = simulate("model_noise", substitutions={"INPUTS": listed})
