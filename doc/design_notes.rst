@@ -86,9 +86,24 @@ Row model_agreement now takes the worse of the rising and the falling step. The 
 - Attempt 2: the mirror's gate node as a state of its own in weak inversion (its capacitance read at 100 MHz in ``model_ota``, 2.3 to 2.4 pF, its slope from the mirror replica's gm/ID), with the loop fit divided by the mirror's pole-zero doublet at gm3/C_d so that the small-signal loop is not counted twice. The fitted Q rose to 1.4 to 3.6 and the model rang: +20.5% and +4.7% at tt, +57.5% and +138.8% at ss_cold, +16.6% and +11.1% at ss_hot, +26.7% and -0.4% at ff_cold, +2.3% and -18.4% at ff_hot.
 - Attempt 3: the same mirror state over the loop as fitted, without the doublet. The mirror's lag is then counted twice in small signal: +12.0% and +7.7% at tt, +8.2% and -14.7% at ss_cold, +7.1% and +11.1% at ss_hot, +17.8% and +3.9% at ff_cold, +45.1% and +8.8% at ff_hot.
 
-The row stays unmet, with attempt 1's -24.7% (ff_hot, falling) as its best figure, and is listed in ``signoff/pending``. A model of the first stage from its own block figures, in place of a fitted loop, would be the next step. The model's error at 2 us (row model_error) is not affected, since every step has settled by then.
+With these three attempts the row stayed unmet at -24.7% (ff_hot, falling), until the model below replaced the fitted loop. The model's error at 2 us (row model_error) is not affected, since every step has settled by then.
 
 - The starved-tail fault below made the loop fit degenerate (Q of 1e-5, a fast mode 1e17 times quicker than the slow one), and the step response then ran for hours under the solver's step limit. A second-order section whose fast mode is ten thousand times quicker than its slow one is now taken as its slow mode alone.
+
+Buffer model from its own nodes
+-------------------------------
+
+The fitted loop is gone. The model now solves the buffer's nodes tail, d, x, nz and out in unity gain, with C dV/dt = I(V) - c_inp dinp/dt. C is the dQ/dV matrix of those nodes, which bench ``model_nodes`` reads on the drawn cell: each labelled node is held at ac ground through 1 F and driven in turn at 1 MHz, so no device is read by name. The matrix is not reciprocal (at ff_hot dQ/dV of out against x is -2.1 pF, of x against out -0.26 pF). The pair shares the tail current by its weak-inversion law, with the slope from its replica's gm/ID, and the mirror follows its own exponential law. The nulling resistor, the Miller capacitor, the second stage's gm and the output conductance come from the same bench. The tail's charge on a falling input and the mirror's gate node starving during the slew now come out of the equations. Three attempts were made on the undamped buffer (4.4 pF, 24 um), each from ``signoff sim signoff/amux4.toml model`` at the five corners on the macro's cells. Figures are rise and fall.
+
+- Attempt 1: a linear second stage. +3.4% and +4.3% at tt, +2.8% and -3.8% at ss_cold, +2.3% and +4.5% at ss_hot, +4.9% and +4.2% at ff_cold, +1.6% and +3.0% at ff_hot. The settling times agree, but the model undershoots the falling step about twice as far as the transistors (34 mV against 22 mV at ff_hot, 17 mV against 8.6 mV at tt).
+- Attempt 2: each pair device and the mirror output get their drain conductance as an Early factor (about 5 uS for a pair device at 5 uA). +3.9% and +5.1% at tt, +3.2% and -2.2% at ss_cold, +3.1% and +5.2% at ss_hot, +5.1% and +5.8% at ff_cold, +1.3% and +3.2% at ff_hot. The undershoot at ff_hot is 30 mV.
+- Attempt 3 (kept): the second stage gets the exponential law of the mirror whose current density it copies, with its slope from a replica in ``model_ota``. Probes of x, d, tail and nz at ff_hot had shown the linear stage needing about a fifth more swing at x during the falling slew. +2.3% and +3.8% at tt, +2.1% and -0.3% at ss_cold, +1.6% and +4.1% at ss_hot, +3.1% and +4.4% at ff_cold, -0.2% and +2.6% at ff_hot. The falling undershoot is 24 mV against 22 mV at ff_hot.
+
+On the damped buffer (5.4 pF, 32 um) the kept form agrees within +1.5% and +0.9% at tt, +1.5% and +0.6% at ss_cold, +1.2% and +1.1% at ss_hot, +1.7% and -1.1% at ff_cold, and +1.4% and +5.6% at ff_hot (``model --corner CORNER``, each corner on its own). The old fitted loop could not follow the damped buffer, whose nulling zero lies near the crossover: its fit at ss_cold came out with a Q of 3.8 and the model read +513% on the falling step.
+
+- The model's error 2 us after a switch (row model_error) reads 2.25 to 2.42 mV at the five corners, as before, since every step has settled by then. With the OTA tail at two fingers it read 7.85 mV at ss_hot on the undamped buffer (1.9 mV of it settling), and the model still agreed with the transistors there within 3.1%.
+- The solver is Radau with the analytic Jacobian. It stops with an error after 100000 evaluations of one response, and each rest is found by Newton's method in at most 50 steps.
+- The slew rate and the loop gain that the fitted loop read from benches ``model_ota`` and ``model_loop`` are no longer simulated.
 
 The whole macro
 ---------------
@@ -106,6 +121,10 @@ The whole macro
 
 Benches and tools
 -----------------
+
+- The macro's LEF abstract, written by ``lef write -hide``, left li1, metal1 and metal2 open in a band 1 to 7 um wide round the macro, because each layer's obstruction covers only the extent of that layer's geometry. A speck of each of those layers in two opposite corners of the outline, painted after the layout is written to GDS and never saved, stretches their obstruction to the whole outline. Specks of metal5 at the corners of the OTA's p-tap ring obstruct metal5 over the OTA, where the macro itself draws none.
+- Painting Magic's obstruction types (obsli, obsm1 to obsm4) over the outline first did nothing, because the kit locks them. Once unlocked, obstruction painted in the flattened macro replaced the pins' own metal, and the pins shrank to their label boxes.
+- ``box values`` with no arguments returns Magic's internal units (5 nm), while numbers given back to it without a unit are read as lambda (10 nm), which doubled a first cover to 436.91 by 332.97 um. Coordinates now go through ``magic::i2u`` and ``microns``.
 
 - ``make budget`` stopped after its last corner, because ``signoff sim`` exits 1 on any missed row and the agreement row is open at ff_hot, although the model had written every record. The target now checks each corner's record.
 - The loop bench drove inp through 1 kOhm. It now feeds it through the on channel's source, amux_esd and amux_switch, the three off channels and the keeper, with the macro's own com wiring of 18.4 fF (the com net's capacitance in the macro's extraction less that of the cells on it). The phase margin at ff_hot went from 60.3 to 59.8 degrees. The other benches that instance leaves keep their 1 kOhm source: margins, offset and bias are operating points, where the pair's gate draws no current and the on path drops nothing, bench startup ramps over 100 us, and bbm and leakage already run through amux_esd and amux_switch.
