@@ -1,7 +1,7 @@
 amux4 datasheet
 ===============
 
-amux4 is a four-channel analog input multiplexer with a unity-gain buffer, hard IP in SKY130 for the input of a 10-bit SAR ADC. Each pin passes through secondary ESD protection (a res_high_po series resistor with gate-off nfet and pfet clamps) and a CMOS transmission gate to a common node. A two-stage Miller OTA in unity gain drives the ADC's 2 pF sampling capacitor. The channel controller amux_ctrl turns a request from the ADC sequencer into a one-hot select and raises ready once the channel has settled. The chain is biased from a 10 uA bench current, and its DC error is at most 5 mV (\|mean\| + 3 sigma) untrimmed from -40 to 125 C. The analog core is drawn as one macro of 218.46 by 166.49 um, and every figure of the core below is simulated on its extraction.
+amux4 is a four-channel analog input multiplexer with a unity-gain buffer, hard IP in SKY130 for the input of a 10-bit SAR ADC. Each pin passes through secondary ESD protection (a res_high_po series resistor with gate-off nfet and pfet clamps) and a CMOS transmission gate to a common node. A two-stage Miller OTA in unity gain drives the ADC's 2 pF sampling capacitor. The channel controller amux_ctrl turns a request from the ADC sequencer into a one-hot select and raises ready once the channel has settled. The chain is biased from a 10 uA bench current, and its DC error is at most 5 mV (\|mean\| + 3 sigma) untrimmed from -40 to 125 C. The analog core is drawn as one macro of 218.46 by 175.49 um, and every figure of the core below is simulated on its extraction.
 
 Operating conditions
 --------------------
@@ -94,7 +94,7 @@ Inside the IP, amux_ctrl drives the analog core's selects sel0 to sel3 through k
 The macro
 ---------
 
-The analog core is placed as one macro, ``amux4``, of 218.46 by 166.49 um (36369 um2). ``make layout`` writes its GDS (``build/layout/amux4.gds``) and a LEF abstract of class BLOCK (``build/lef/amux4.lef``). Every port lies on the macro's edge:
+The analog core is placed as one macro, ``amux4``, of 218.46 by 175.49 um (38336 um2). ``make layout`` writes its GDS (``build/layout/amux4.gds``) and a LEF abstract of class BLOCK (``build/lef/amux4.lef``). Every port lies on the macro's edge:
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,8 @@ The analog core is placed as one macro, ``amux4``, of 218.46 by 166.49 um (36369
      - vss, the outer ring
      - metal4 on the south and north sides, metal3 on the west and east
 
+The LEF abstract covers li1, metal1, metal2, metal3 and metal4 with obstruction over the whole outline, with openings only where each pin meets the macro's edge, so a chip router can reach the pins but can't enter the macro on those layers. The macro draws no metal5. The chip's metal5 (its power straps, say) may cross the macro anywhere but over the OTA and its rings, the box from (97.79, 34.50) to (211.46, 168.49) um from the macro's lower left, which the abstract obstructs on metal5 because the Miller capacitor's plates and the OTA's high-impedance nodes lie under it. West of x = 97.79 um and south of y = 34.50 um it crosses the slices, the com spine, the keeper and amux_bias. The vss pin is the outer ring's south side on metal4 and the vdd pin a 1 um metal3 stub at the north edge, which carry the macro's supply current (under 80 uA) with a wide margin.
+
 A vss ring runs round the macro outside a vdd ring, each 2 um wide, with metal3 on the sides and metal4 on the top and bottom, so that signals cross them on the other layer. The four channels are identical slices stacked on the west at a pitch of 30.27 um (pin, amux_esd, the select bus, amux_switch), and each pin wire stays in its slice and meets the common node only inside its switch. com is a spine on metal3 east of the slices, with vss lines on both sides, and the keeper sits at its south end. amux_ota lies east of the spine inside a closed n-tap ring at vdd and a closed p-tap ring at vss, and amux_bias lies south of it. vbn runs from the bias along the south edge and up the select bus to the four drivers, crossing each pin wire once.
 
 .. image:: plots/amux4.png
@@ -140,7 +142,7 @@ rst_n must be held low until the supply and the 10 uA bench current have both be
 
 During reset every select is low. At the third rising edge after rst_n is released, amux_ctrl selects channel 0, so the common node is driven, but ready stays low until the first accepted request. The first two edges clock the reset synchroniser, so a request at either of them is lost and gives no ready, and the sequencer must wait for ready and repeat a request that gets none. The controller's testbench checks both edges and the request at the third (``make logic``).
 
-While the bias starts, out swings up before it settles: with the supply ramped over 100 us and the bench current applied 20 us later, out peaks at 0.73 V (ss_hot) to 1.03 V (ff_cold) with a 0.4 V input, and is within 1 mV after the start-up time of row startup_time (bench ``startup``, printed as ``out_peak_v``).
+While the bias starts, out swings up before it settles: with the supply ramped over 100 us and the bench current applied 20 us later, out peaks at 0.68 V (ss_hot) to 0.97 V (ss_cold) with a 0.4 V input, and is within 1 mV after the start-up time of row startup_time (bench ``startup``, printed as ``out_peak_v``, in the CI run of commit 9bb3e2a).
 
 Results
 -------
@@ -153,7 +155,7 @@ The table lists every row of the specification and of the design review, each he
 - model: the error-budget model, with its parameters from block benches at the same corner;
 - RTL in Icarus, and routed layout for the controller.
 
-signoff labels the function rows "on the schematic", because that bench drives the selects through the kit's standard-cell buffers, which stand for the chip's own drivers and are simulated from the kit's SPICE netlist. The macro itself is simulated from its extraction there too. Row model_agreement is the one row not met; it is listed in ``signoff/pending`` (see Error budget).
+signoff labels the function rows "on the schematic", because that bench drives the selects through the kit's standard-cell buffers, which stand for the chip's own drivers and are simulated from the kit's SPICE netlist. The macro itself is simulated from its extraction there too. Every row is met.
 
 .. include:: datasheet_results.rst
 
@@ -167,15 +169,15 @@ The error-budget model (``model/budget.py``) splits the error 2 us after a chann
 - systematic offset, the mismatch-free offset of the buffer in unity gain;
 - charge injection, what the pedestal that the switch leaves on the common node adds to the buffer's response;
 - leakage, the current that the on channel's clamps draw through the source and the ESD resistor, and the current that flows on through its switch into the common node (the off switches and the keeper), each times its own path;
-- incomplete settling, from the switch's delay, the buffer's measured slew rate, the charge that the pair's tail node pushes into the Miller capacitor on a falling step, and its loop gain fitted as an integrator and a second-order section;
+- incomplete settling, from the switch's delay and the buffer's step response, solved node by node (tail, d, x, nz and out) with the pair's and the mirror's weak-inversion laws, the second stage's law, the nulling resistor and the nodes' measured charge matrix, so that the slew, the tail's charge on a falling step and the mirror's recovery after it all follow from the block figures;
 - offset from mismatch, 3 sigma by the kit's matching constants over the pair and mirror areas, the mirror referred to the input by its transconductance;
 - noise, 3 sigma of the output noise integrated from 1 Hz to 1 GHz.
 
-Magnitudes of the first four add, and the two random terms add in power. Offset from mismatch sets the total, which is at most 2.42 mV (ff_cold, 0.6 V) against 5 mV. Settling and charge injection have died away to under 0.1 uV by 2 us at every corner, and leakage is at most 19 uV (ff_hot, 0.6 V). These figures are from the CI run of commit 79bf35c.
+Magnitudes of the first four add, and the two random terms add in power. Offset from mismatch sets the total, which is at most 2.42 mV (ff_cold, 0.6 V) against 5 mV (row model_error). Settling and charge injection have died away by 2 us at every corner. These figures are from the CI run of commit 9bb3e2a.
 
-The model's settling time is held against the transistors' by row model_agreement, as the worse of the rising and the falling 0.4 V step. It agrees within 4.8% on the rising step at every corner and within 8.5% on the falling step at four corners, but at ff_hot the transistors undershoot 22.4 mV after the falling slew and ring until 487 ns, where the model settles at 366 ns (-24.7%). Three attempts to model that recovery are recorded in the design notes, and the row stands unmet in ``signoff/pending``.
+The model's settling time is held against the transistors' by row model_agreement, as the worse of the rising and the falling 0.4 V step. In the CI run of commit 9bb3e2a it agrees within 1.8% on the rising step at every corner and within 5.6% on the falling step (rise and fall: +1.5% and +0.9% at tt, +1.5% and +0.6% at ss_cold, +1.2% and +1.1% at ss_hot, +1.7% and -1.1% at ff_cold, +1.4% and +5.6% at ff_hot). The worst is the falling step at ff_hot, where the transistors undershoot 6.5 mV after the slew and settle at 406 ns and the model settles at 428 ns.
 
-The table gives every term at each corner and input from 0.2 V to 0.6 V in steps of 50 mV, for the switch from whichever end of the range leaves more behind (column previous_v). It was made by ``make budget`` on 2026-12-25 with the model, block benches and macro of commit 79bf35c; the target stopped after its last corner, because the open agreement row made ``signoff sim`` exit 1 at ff_hot, so its table step was run by hand from the same records (the target now checks each corner's record instead). All figures are in mV.
+The table gives every term at each corner and input from 0.2 V to 0.6 V in steps of 50 mV, for the switch from whichever end of the range leaves more behind (column previous_v). It was made by ``make budget`` on 2026-12-25 with the model, block benches and macro of commit 6b8788e, whose model, benches and drawn cells equal those of 9bb3e2a. All figures are in mV.
 
 .. include:: budget.rst
 
@@ -189,21 +191,21 @@ The transmission gate's nfet carries the signal, and its pfet is off over the si
 Special conditions
 ------------------
 
-- Every select low: a keeper holds the common node at vss, and out sits near 0 V. The keeper turns off within a gate delay of any select rising (at most 0.59 ns in its own configuration, row keeper_release), well before its switch closes. This is the state during reset. Early in the supply ramp the keeper can't hold com, because the pins, driven before the supply, lift it through the pfet switches: com peaks at 512 mV (ff_hot) to 581 mV (ss_cold), up to 418 to 546 mV above the rising vdd, and falls under 10 mV 0.60 us (ff_hot) to 0.94 us (ss_cold) after the ramp starts (bench ``idle``, 1 us ramp, printed as ``com_peak_mv``, ``com_over_vdd_mv`` and ``com_down_us``).
-- A gap with every select low between two channels: a user who drives the core's selects directly, with all four low for a while between channels, turns the keeper on, which pulls com to vss. The next channel then settles from 0 V. After a 1 us gap, a switch from 0.2 V to 0.6 V settles in 769 ns at ss_cold against 533 ns without the gap, 128 ns (ff_hot) to 236 ns (ss_cold) longer (``signoff sim signoff/amux4.toml select_gap`` at each corner, on the macro of commit b480c57, which equals that of 79bf35c; no row runs it in CI). amux_ctrl changes the select on one edge and never leaves such a gap.
+- Every select low: a keeper holds the common node at vss, and out sits near 0 V. The keeper turns off within a gate delay of any select rising (at most 0.59 ns in its own configuration, row keeper_release), well before its switch closes. This is the state during reset. Early in the supply ramp the keeper can't hold com, because the pins, driven before the supply, lift it through the pfet switches: com peaks at 512 mV (ff_hot) to 581 mV (ss_cold), up to 418 to 546 mV above the rising vdd, and falls under 10 mV 0.60 us (ff_hot) to 0.94 us (ss_cold) after the ramp starts (bench ``idle``, 1 us ramp, printed as ``com_peak_mv``, ``com_over_vdd_mv`` and ``com_down_us``, in the CI run of commit 9bb3e2a).
+- A gap with every select low between two channels: a user who drives the core's selects directly, with all four low for a while between channels, turns the keeper on, which pulls com to vss. The next channel then settles from 0 V. After a 1 us gap, a switch from 0.2 V to 0.6 V settles in 969 ns at ss_cold against 712 ns without the gap, 145 ns (ff_hot) to 258 ns (ss_cold) longer (``signoff sim signoff/amux4.toml select_gap`` at each corner, on the macro of commit 9bb3e2a; no row runs it in CI). amux_ctrl changes the select on one edge and never leaves such a gap.
 - Two selects high: the two sources are shorted through two switches and two ESD resistors. Nothing is harmed, but out is a mix of the two inputs. amux_ctrl never drives two selects, because its select register is one-hot.
 - No bench current: vbn and the tail current are zero, so the switch drivers' delay ramp never ends and no switch closes, and the buffer has no tail current. out is not defined. ready still rises, because it counts clock cycles, which is why reset must wait for the bench current.
-- Supply off: with vdd held at 0 V, the bench current off and every select low, a pin driven above about 0.5 V forward-biases the pfet clamp's drain and the pfet switch's well junction into vdd, through the ESD series resistor, and the source feeds the unpowered supply. Bench ``supply_off`` sweeps one pin through its 1 kOhm source with the other pins at 0.4 V. At 0.6 V the pin sinks 0.30 uA (ss_cold) to 49.7 uA (ff_hot), and at 1.8 V from 476 uA (ss_cold) to 656 uA (ff_hot), almost all of it into vdd; out stays at 0 V. These figures are from ``signoff sim signoff/amux4.toml supply_off --corner CORNER``, one corner at a time, on the extracted macro of commit 79bf35c. No row of the specification covers this state, so CI does not run the bench.
+- Supply off: with vdd held at 0 V, the bench current off and every select low, a pin driven above about 0.5 V forward-biases the pfet clamp's drain and the pfet switch's well junction into vdd, through the ESD series resistor, and the source feeds the unpowered supply. Bench ``supply_off`` sweeps one pin through its 1 kOhm source with the other pins at 0.4 V. At 0.6 V the pin sinks 0.30 uA (ss_cold) to 49.7 uA (ff_hot), and at 1.8 V from 476 uA (ss_cold) to 656 uA (ff_hot), almost all of it into vdd; out stays at 0 V. These figures are from ``signoff sim signoff/amux4.toml supply_off --corner CORNER``, one corner at a time, on the extracted macro of commit 9bb3e2a. No row of the specification covers this state, so CI does not run the bench.
 
 Channel switch
 --------------
 
-On the extracted macro, out overshoots 7.3 mV on the rising step at ff_hot and not at the other corners, and undershoots on the falling step by 8.7 to 9.7 mV (tt, ss_hot, ff_cold) and 22.4 mV at ff_hot, none at ss_cold. As a switch closes, the new channel's pin node is pulled toward the old level by 97 to 118 mV, as the common node's charge shares through the switch and the ESD resistor, and recovers through the 1 kOhm source within the settling time. These are the figures ``overshoot_rise_mv``, ``overshoot_fall_mv``, ``kick_rise_mv`` and ``kick_fall_mv`` of bench ``settling`` in the CI run of commit 79bf35c.
+On the extracted macro, out does not overshoot the rising step at any corner. On the falling step it undershoots 6.5 mV at ff_hot and not at the other corners, and it comes back into the 1 mV band without ringing. The phase margin with the 2 pF load, fed through the on channel, is 85.7 deg at tt, 96.4 deg at ss_cold, 85.1 deg at ss_hot, 83.9 deg at ff_cold and 73.0 deg at ff_hot. As a switch closes, the new channel's pin node is pulled toward the old level by 97 to 118 mV, as the common node's charge shares through the switch and the ESD resistor, and recovers through the 1 kOhm source within the settling time. These are the figures ``overshoot_rise_mv``, ``overshoot_fall_mv``, ``kick_rise_mv`` and ``kick_fall_mv`` of bench ``settling`` and ``pm_deg`` of bench ``loop`` in the CI run of commit 9bb3e2a.
 
 Mismatch sensitivity
 --------------------
 
-The DC error rests on the combined models' pfet_01v8 threshold mismatch of 5.856 mV um. The kit's binned model files give 7.356 mV um for pfet_01v8 at L of 0.5 um or less, which covers the input pair. With that constant the DC error is -2.81 mV (ff_cold, 0.6 V, \|mean\| + 3 sigma of 40 samples), against -2.46 mV signed off, still inside the 5 mV and the 3 mV stretch limits (``make sensitivity``, on the macro of commit b480c57, which equals that of 79bf35c; outside CI).
+The DC error rests on the combined models' pfet_01v8 threshold mismatch of 5.856 mV um. The kit's binned model files give 7.356 mV um for pfet_01v8 at L of 0.5 um or less, which covers the input pair. With that constant the DC error is 2.82 mV (ss_cold, 0.2 V, \|mean\| + 3 sigma of 40 samples), against 2.44 mV signed off, still inside the 5 mV and the 3 mV stretch limits (``signoff sim sensitivity/pfet_mismatch.toml dc_error``, as ``make sensitivity`` runs it, on the macro of commit a1188c3, whose drawn cells equal those of 9bb3e2a; outside CI).
 
 Plots
 -----

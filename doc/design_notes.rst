@@ -148,3 +148,4 @@ Run time
 - With amux_ota and amux_switch drawn and extracted, ``bash .ci/run`` on a clean clone with an empty HOME took 1 min 43 s on 8 cores (2026-12-25). signoff printed 78 s for the specification rows of ``signoff/amux4.toml`` and 2 s for its fault, and under 25 s for each drawn cell's configuration, with DRC, LVS, extraction and the layout fault.
 - With the model, the controller's benches and its OpenROAD flow added, ``bash .ci/run`` on a clean clone of commit 636f39f with an empty HOME took 5 min 14 s on 8 cores (2026-12-25). signoff printed 182 s for the specification rows of ``signoff/amux4.toml`` and 99 s for its three faults.
 - With every cell and the macro drawn, and every row of ``signoff/amux4.toml`` on the macro's extraction, ``bash .ci/run`` on a clean clone of commit 79bf35c with an empty HOME took 14 min 19 s on 8 cores (2026-12-25). signoff printed 458 s for the specification rows of ``signoff/amux4.toml`` and 298 s for its three faults, which rebuild the netlists and layouts, and under 60 s for each of the six configurations of kind analog, the macro's with its LEF and layout fault.
+- With the buffer damped and modelled node by node, ``bash .ci/run`` on a clean clone of commit 9bb3e2a with an empty HOME took 11 min 8 s on 8 cores (2026-12-25). signoff printed 363 s for the specification rows of ``signoff/amux4.toml`` and 234 s for its three faults, and under 35 s for each of the six configurations of kind analog. The model bench no longer runs its slew transient and its loop sweeps, and ``signoff/amux4.toml`` ended SIGNOFF PASS.

@@ -50,14 +50,14 @@ With all selects low, a keeper holds the common node at vss, so the output sits 
 
 Every analog cell and the top are Magic Tcl scripts that place the kit's device generators and paint the wiring. The OTA's input pair is a common-centroid array of two-finger units (ABBA over BAAB) with dummies at the row ends, and its mirror and the bias's NMOS mirrors are interdigitated with dummies. The clamps of amux_esd are rows of alike fingers with no drain ballast, in separate p-tap and n-tap rings.
 
-The macro is 218.46 by 166.49 um. Four identical slices (pin, amux_esd, the select bus, amux_switch) are stacked on the west, com runs as a metal3 spine east of them with vss lines on both sides, the keeper sits at the spine's south end, and amux_ota lies east of the spine inside a closed n-tap ring at vdd and a p-tap ring at vss, with amux_bias below it. A vss ring outside a vdd ring runs round the macro. ain0 to ain3 leave on the west edge, sel0 to sel3 and ibias on the south edge, out on the east edge and vdd on the north edge. `make layout` writes the GDS and a LEF abstract into `build/`.
+The macro is 218.46 by 175.49 um. Four identical slices (pin, amux_esd, the select bus, amux_switch) are stacked on the west, com runs as a metal3 spine east of them with vss lines on both sides, the keeper sits at the spine's south end, and amux_ota lies east of the spine inside a closed n-tap ring at vdd and a p-tap ring at vss, with amux_bias below it. A vss ring outside a vdd ring runs round the macro. ain0 to ain3 leave on the west edge, sel0 to sel3 and ibias on the south edge, out on the east edge and vdd on the north edge. `make layout` writes the GDS and a LEF abstract into `build/`. The abstract obstructs li1 and metal1 to metal4 over the whole macro outside the pins, and metal5 over the OTA and its rings, so a chip router can't enter the macro; the datasheet gives the box where metal5 must not cross.
 
 ![amux4](doc/plots/amux4.png)
 
 | Drawn cell | Area | Own row, from the extracted cell alone | Figure | Worst at |
 |---|---|---|---|---|
-| amux4 (the macro) | 36369 um2 | off-isolation, adjacent channel, 1 MHz, at most -60 dB | -89.7 dB | ss_hot |
-| amux_ota | 12362 um2 | phase margin in unity gain with 2 pF, at least 55 deg | 60.0 deg | ff_hot |
+| amux4 (the macro) | 38336 um2 | off-isolation, adjacent channel, 1 MHz, at most -60 dB | -90.3 dB | ss_hot |
+| amux_ota | 13313 um2 | phase margin in unity gain with 2 pF, at least 55 deg (and 66 deg, the project's own bar) | 73.1 deg | ff_hot |
 | amux_esd | 1277 um2 | pad leakage, 0.2 to 0.6 V, at most 24 nA | 10.6 nA | ff_hot |
 | amux_bias | 1266 um2 | least Vds above Vdsat of every bias device, at least 0 mV | 56.5 mV | ss_cold |
 | amux_switch | 273 um2 | on-resistance at 0.6 V, at most 3 kOhm | 2411 Ohm | ss_hot |
@@ -69,19 +69,19 @@ The OTA is sized by the inversion coefficient with self-loading (Enz, Design and
 
 ## Results
 
-Every row holds at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) but one, the model's agreement, which is unmet and listed in `signoff/pending`. "Extracted macro" means the flat extraction of the whole drawn macro, cells and wiring, with capacitance only. "Extracted cells" means a bench of cells alone (the OTA with the bias, or one channel's protection and switch), each from its own extraction.
+Every row holds at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). "Extracted macro" means the flat extraction of the whole drawn macro, cells and wiring, with capacitance only. "Extracted cells" means a bench of cells alone (the OTA with the bias, or one channel's protection and switch), each from its own extraction.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| DC error, \|mean\| + 3 sigma of 40 samples, 0.2 to 0.6 V | 5 mV (stretch 3 mV) | 2.46 mV | ff_cold, 0.6 V | extracted macro |
-| Settling to 1 mV after a 0.2 V to 0.6 V channel switch | 2000 ns (stretch 1000 ns) | 533 ns | ss_cold | extracted macro |
-| Phase margin with 2 pF, fed through the on channel | at least 55 deg | 59.8 deg | ff_hot | extracted cells |
-| Off-isolation, adjacent channel, 1 MHz | -60 dB or better | -89.7 dB | ss_hot | extracted macro |
+| DC error, \|mean\| + 3 sigma of 40 samples, 0.2 to 0.6 V | 5 mV (stretch 3 mV) | 2.44 mV | ss_cold, 0.2 V | extracted macro |
+| Settling to 1 mV after a 0.2 V to 0.6 V channel switch | 2000 ns (stretch 1000 ns) | 712 ns | ss_cold | extracted macro |
+| Phase margin with 2 pF, fed through the on channel | at least 55 deg | 73.0 deg | ff_hot | extracted cells |
+| Off-isolation, adjacent channel, 1 MHz | -60 dB or better | -90.3 dB | ss_hot | extracted macro |
 | Off-channel pin leakage, 0.2 to 0.6 V | 30 nA at ff_hot | 10.6 nA | ff_hot | extracted cells |
-| Input-referred noise at 100 kHz and 125 C, estimated from .noise | 50 nV/rtHz | 35.9 nV/rtHz | ss corners | extracted macro |
+| Input-referred noise at 100 kHz and 125 C, estimated from .noise | 50 nV/rtHz | 36.0 nV/rtHz | ss corners | extracted macro |
 | Supply current with bias | 150 uA at tt | 68.8 uA | tt | extracted macro |
 | Function, worst error 2 us after each switch | 5 mV | 0.28 mV (0.16 mV at tt) | ff_hot | extracted macro |
-| Model agreement on settling time, worse of both step directions | within 10% | -24.7% (unmet) | ff_hot, falling step | model against extracted macro |
+| Model agreement on settling time, worse of both step directions | within 10% | +5.6% | ff_hot, falling step | model against extracted macro |
 | Controller bench, failed checks | 0 | 0 | no corner (Icarus) | RTL |
 | Controller reset test, outputs unknown after reset with inputs at X | 0 | 0 | no corner (Icarus) | RTL |
 | Controller setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 ns | 9.99 ns | fast | routed layout (OpenROAD flow) |
@@ -100,20 +100,21 @@ The design review added rows of its own, which hold at every corner:
 | Error after a slow start-up, bench current after the supply | 5 mV | 0.22 mV | ff_hot | extracted cells |
 | Break-before-make dead time | at least 20 ns | 42.1 ns | ff_hot | extracted cells |
 | Headroom from the highest com to vdd, supply ramp with every select low | at least 0 mV | 1039 mV | ss_cold | extracted macro |
-| Settling of the first selection after idle, 0.6 V channel | 2000 ns | 808 ns | ss_cold | extracted macro |
-| Start-up time, bench current's edge until the buffer is within 1 mV | 5 us | 2.56 us | ss_cold | extracted cells |
+| Settling of the first selection after idle, 0.6 V channel | 2000 ns | 1017 ns | ss_cold | extracted macro |
+| Start-up time, bench current's edge until the buffer is within 1 mV | 5 us | 2.70 us | ss_cold | extracted cells |
 | Buffer error at the instant that amux_ctrl raises ready | 1 mV | 0.28 mV | ff_hot | extracted macro |
 | Error-budget model's total error 2 us after a switch, 0.2 to 0.6 V | 5 mV | 2.42 mV | ff_cold, 0.6 V | model |
+| Phase margin with 2 pF, fed through the on channel, the project's own bar | at least 66 deg | 73.0 deg | ff_hot | extracted cells |
 
-Every figure in these tables and in the table of drawn cells is from the run of `bash .ci/run` (which calls `make test`) at commit 79bf35c on a clean clone with an empty HOME on 2026-12-25. It took 14 min 19 s on 8 cores and ended SIGNOFF OPEN for `signoff/amux4.toml`, with the model's agreement as its one open row, and SIGNOFF PASS for the macro and every drawn cell. signoff labels the function rows "on the schematic", because that bench drives the selects through kit standard-cell buffers, which stand for the chip's own drivers and come from the kit's SPICE netlist; the macro is simulated from its extraction there too. The controller's rows have no transistor corner: its benches run in Icarus, and the flow times the routed block at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The corner crossings, which CI does not run, are in `doc/crossings.rst`; they were run on the schematics before the layout phase and not again. The model's error terms over the whole signal range at every corner are in the datasheet.
+Every figure in these tables and in the table of drawn cells is from the run of `bash .ci/run` (which calls `make test`) at commit 9bb3e2a on a clean clone with an empty HOME on 2026-12-25. It took 11 min 8 s on 8 cores and ended SIGNOFF PASS for `signoff/amux4.toml`, for the macro and for every drawn cell. signoff labels the function rows "on the schematic", because that bench drives the selects through kit standard-cell buffers, which stand for the chip's own drivers and come from the kit's SPICE netlist; the macro is simulated from its extraction there too. The controller's rows have no transistor corner: its benches run in Icarus, and the flow times the routed block at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The corner crossings, which CI does not run, are in `doc/crossings.rst`; they were run once with `make crossings` on the extracted cells and macro of commit a1188c3, whose drawn cells equal those of 9bb3e2a, and every figure met its row there, the 66 deg phase margin included (71.8 deg at the lowest, ss 125 C 1.62 V with low passives). The model's error terms over the whole signal range at every corner are in the datasheet.
 
-The model agrees with the transistors within 4.8% on the rising step at every corner and within 8.5% on the falling step at four corners. At ff_hot the transistors undershoot 22.4 mV after the falling slew and ring until 487 ns, where the model settles at 366 ns. Three attempts to model that recovery are recorded in `doc/design_notes.rst`, and the row stays open with its best figure.
+The buffer is damped by a 5.4 pF Miller capacitor and a 32 um nulling resistor, so its phase margin is at least 73.0 deg at every corner, and the falling step at ff_hot undershoots 6.5 mV and settles without ringing. The model solves the buffer's nodes from its block figures and agrees with the transistors within 1.8% on the rising step and within 5.6% on the falling step at every corner (worst +5.6%, ff_hot, falling).
 
-With the pfet_01v8 threshold mismatch at the kit's binned short-channel constant (7.356 mV um against the combined models' 5.856), the DC error reads 2.81 mV (ff_cold, 0.6 V) against the 2.46 mV signed off (`make sensitivity`, outside CI).
+With the pfet_01v8 threshold mismatch at the kit's binned short-channel constant (7.356 mV um against the combined models' 5.856), the DC error reads 2.82 mV (ss_cold, 0.2 V) against the 2.44 mV signed off (`signoff sim sensitivity/pfet_mismatch.toml dc_error`, as `make sensitivity` runs it, outside CI, on the macro of commit a1188c3, whose drawn cells equal those of 9bb3e2a).
 
 The datasheet, `doc/datasheet.rst`, has every row with its source, the ports, the macro and its pins, the areas, the start-up and reset rule, the usable input range, the overshoot and the kick into the new pin at a switch, and the behaviour with every select low, a select gap, two selects high, no bench current and the supply off, with plots from the same CI run.
 
-Rows that are not met yet are listed in `signoff/pending`, which CI prints. It holds one row, the model's agreement.
+Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the specification, only its later work that is not built yet: the primary pad clamp and the eight-channel variant.
 
 ## Using it
 
@@ -121,7 +122,7 @@ The project needs these tools on the PATH, all present on the design machines: `
 
 ```
 make function   # netlists the schematics, draws the layouts and runs the whole-circuit function bench at tt
-make layout     # draws amux_ota, amux_switch and amux_bias into build/layout
+make layout     # draws every cell and the macro into build/layout, and the macro's LEF abstract into build/lef
 make test       # pytest, then signoff run on every configuration in signoff/, then prints signoff/pending
 make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.rst (not in CI)
 make plots      # the PNG of each drawn cell and of the macro in doc/plots
@@ -134,7 +135,7 @@ make datasheet RUN="..."  # the datasheet's results table and plots from the las
 
 `make function`, `make test` and `make budget` do their own set-up. `make sizing` prints the sizing tables.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/amux4.toml` (every row of the specification, on the macro) ends SIGNOFF OPEN on the model's agreement. `signoff/amux4_macro.toml` (the macro with its LEF) and the configurations of amux_esd, amux_switch, amux_keeper, amux_ota and amux_bias each end SIGNOFF PASS.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/amux4.toml` (every row of the specification, on the macro), `signoff/amux4_macro.toml` (the macro with its LEF) and the configurations of amux_esd, amux_switch, amux_keeper, amux_ota and amux_bias each end SIGNOFF PASS.
 
 ## Layout of the repository
 
