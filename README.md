@@ -50,7 +50,7 @@ With all selects low, a keeper holds the common node at vss, so the output sits 
 
 Every analog cell and the top are Magic Tcl scripts that place the kit's device generators and paint the wiring. The OTA's input pair is a common-centroid array of two-finger units (ABBA over BAAB) with dummies at the row ends, and its mirror and the bias's NMOS mirrors are interdigitated with dummies. The clamps of amux_esd are rows of alike fingers with no drain ballast, in separate p-tap and n-tap rings.
 
-The macro is 218.46 by 175.49 um. Four identical slices (pin, amux_esd, the select bus, amux_switch) are stacked on the west, com runs as a metal3 spine east of them with vss lines on both sides, the keeper sits at the spine's south end, and amux_ota lies east of the spine inside a closed n-tap ring at vdd and a p-tap ring at vss, with amux_bias below it. A vss ring outside a vdd ring runs round the macro. ain0 to ain3 leave on the west edge, sel0 to sel3 and ibias on the south edge, out on the east edge and vdd on the north edge. `make layout` writes the GDS and a LEF abstract into `build/`. The abstract obstructs li1 and metal1 to metal4 over the whole macro outside the pins, and metal5 over the OTA and its rings, so a chip router can't enter the macro; the datasheet gives the box where metal5 must not cross.
+The macro is 218.46 by 175.49 um. Four identical slices (pin, amux_esd, the select bus, amux_switch) are stacked on the west, com runs as a metal3 spine east of them with vss lines on both sides, the keeper sits at the spine's south end, and amux_ota lies east of the spine inside a closed n-tap ring at vdd and a p-tap ring at vss, with amux_bias below it. A vss ring outside a vdd ring runs round the macro. ain0 to ain3 leave on the west edge, sel0 to sel3 and ibias on the south edge, out on the east edge and vdd on the north edge. `make layout` writes the GDS and a LEF abstract into `build/`. The abstract obstructs li1 and metal1 to metal4 over the whole macro outside the pins, and metal5 over the OTA and its rings, so a chip router can't enter the macro. The datasheet gives the box where metal5 must not cross.
 
 ![amux4](doc/plots/amux4.png)
 
