@@ -33,43 +33,6 @@ set channel 8.3              ;# vbp line between the rows
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# Places a generator cell with its guard ring's lower left at x y, and
-# returns the ring's centre-line box with the finger pitch.
-proc place_cell {name device x y params} {
-    box values [microns $x] [microns $y] [microns $x] [microns $y]
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    lassign [instance list abutment] x1 y1 x2 y2
-    select clear
-    set cell [dict create x1 [magic::i2u $x1] y1 [magic::i2u $y1] \
-        x2 [magic::i2u $x2] y2 [magic::i2u $y2]]
-    if {[dict exists $params l]} {
-        dict set cell l [dict get $params l]
-        dict set cell pitch [expr {[dict get $params l] + 0.29}]
-    }
-    return $cell
-}
-
-# The kit's generators put the first source/drain stripe 0.57 um inside the
-# ring's centre line, at a pitch of l + 0.29 um. Gate pads lie 0.40 to 0.63 um
-# inside the ring on their own side, and the stripes stop 0.475 um short of the
-# other side.
-proc stripe {cell k} {
-    expr {[dict get $cell x1] + 0.57 + $k * [dict get $cell pitch]}
-}
-
-proc finger {cell j} {
-    expr {[stripe $cell $j] + [dict get $cell pitch] / 2.0}
-}
-
-proc centre_x {cell} {
-    expr {([dict get $cell x1] + [dict get $cell x2]) / 2.0}
-}
-
-proc mos_width {nf l} {
-    expr {$nf * ($l + 0.29) + 1.14}
-}
-
 # Gate pads on top, ring metal on the bottom side only (nfets on the vss rail)
 proc pads_up {w l nf vias} {
     list w $w l $l nf $nf guard 1 topc 1 botc 0 viagb $vias viagl 0 viagr 0 viagt 0

@@ -29,31 +29,11 @@ set stub 1                   ;# pad and core stubs
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# Places a generator cell with its guard ring's lower left at x y, and
-# returns the ring's centre-line box.
-proc place_cell {name device x y params} {
-    box values [microns $x] [microns $y] [microns $x] [microns $y]
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    lassign [instance list abutment] x1 y1 x2 y2
-    select clear
-    return [dict create x1 [magic::i2u $x1] y1 [magic::i2u $y1] \
-        x2 [magic::i2u $x2] y2 [magic::i2u $y2]]
-}
-
-# The generator puts the first source/drain stripe 0.57 um inside the ring's
-# centre line, at a pitch of l + 0.29 um. Its stripes stop 0.475 um from the
-# ring on the side away from the gate pads and 0.785 (nfet) or 0.835 (pfet) um
-# from it on the pad side, where the pads lie 0.40 to 0.63 um inside the ring.
-proc stripe {cell k} {
-    global clamp_l
-    expr {[dict get $cell x1] + 0.57 + $k * ($clamp_l + 0.29)}
-}
-
 # One clamp: gate pads strapped into the ring side that faces the other clamp,
 # sources joined to both ring sides, drains to a metal2 bus over the fingers.
 # Metal1 down the ring's left and right sides, without contacts, joins its top
-# and bottom sides.
+# and bottom sides. On the pad side the stripes stop 0.785 (nfet) or 0.835
+# (pfet) um from the ring.
 proc clamp {name device x y pads} {
     global clamp_w clamp_l clamp_nf bus
     set top [expr {$pads eq "top"}]

@@ -39,52 +39,6 @@ set vbp_x 2
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# Places a generator cell with its guard ring's lower left at x y, and
-# returns the ring's centre-line box with the finger pitch.
-proc place_cell {name device x y params} {
-    box values [microns $x] [microns $y] [microns $x] [microns $y]
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    lassign [instance list abutment] x1 y1 x2 y2
-    select clear
-    set cell [dict create x1 [magic::i2u $x1] y1 [magic::i2u $y1] \
-        x2 [magic::i2u $x2] y2 [magic::i2u $y2]]
-    if {[dict exists $params l]} {
-        dict set cell l [dict get $params l]
-        dict set cell pitch [expr {[dict get $params l] + 0.29}]
-    }
-    return $cell
-}
-
-# The kit's generators put the first source/drain stripe 0.57 um inside the
-# ring's centre line, at a pitch of l + 0.29 um. A one-sided device's ring is
-# nf (l + 0.29) + 1.14 um wide and w + 1.31 um (pfet) or w + 1.26 um (nfet) high,
-# its stripes stop 0.475 um above the bottom side, and its gate pads lie 0.40 to
-# 0.63 um below the top side.
-proc stripe {cell k} {
-    expr {[dict get $cell x1] + 0.57 + $k * [dict get $cell pitch]}
-}
-
-proc finger {cell j} {
-    expr {[stripe $cell $j] + [dict get $cell pitch] / 2.0}
-}
-
-proc centre_x {cell} {
-    expr {([dict get $cell x1] + [dict get $cell x2]) / 2.0}
-}
-
-proc centre_y {cell} {
-    expr {([dict get $cell y1] + [dict get $cell y2]) / 2.0}
-}
-
-proc mos_width {nf l} {
-    expr {$nf * ($l + 0.29) + 1.14}
-}
-
-proc mos_height {device w} {
-    expr {$w + ($device eq "nfet" ? 1.26 : 1.31)}
-}
-
 # Joins a source stripe to the bottom side of its own guard ring.
 proc source_to_ring {cell k} {
     set x [stripe $cell $k]

@@ -117,3 +117,50 @@ proc tap_ring {kind x0 y0 x1 y1} {
         }
     }
 }
+
+# KIT GENERATOR CELLS
+# place_cell puts a generated cell's guard ring's lower left at x y, where the
+# calling script chooses, and returns the ring's centre-line box with the
+# finger pitch. The generators put the first source/drain stripe 0.57 um inside
+# the ring's centre line, at a pitch of l + 0.29 um. A one-sided device's ring
+# is nf (l + 0.29) + 1.14 um wide and w + 1.31 um (pfet) or w + 1.26 um (nfet)
+# high, its stripes stop 0.475 um short of the side away from its gate pads,
+# and the pads lie 0.40 to 0.63 um inside the ring on their own side.
+proc place_cell {name device x y params} {
+    box values [microns $x] [microns $y] [microns $x] [microns $y]
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    lassign [instance list abutment] x1 y1 x2 y2
+    select clear
+    set cell [dict create x1 [magic::i2u $x1] y1 [magic::i2u $y1] \
+        x2 [magic::i2u $x2] y2 [magic::i2u $y2]]
+    if {[dict exists $params l]} {
+        dict set cell l [dict get $params l]
+        dict set cell pitch [expr {[dict get $params l] + 0.29}]
+    }
+    return $cell
+}
+
+proc stripe {cell k} {
+    expr {[dict get $cell x1] + 0.57 + $k * [dict get $cell pitch]}
+}
+
+proc finger {cell j} {
+    expr {[stripe $cell $j] + [dict get $cell pitch] / 2.0}
+}
+
+proc centre_x {cell} {
+    expr {([dict get $cell x1] + [dict get $cell x2]) / 2.0}
+}
+
+proc centre_y {cell} {
+    expr {([dict get $cell y1] + [dict get $cell y2]) / 2.0}
+}
+
+proc mos_width {nf l} {
+    expr {$nf * ($l + 0.29) + 1.14}
+}
+
+proc mos_height {device w} {
+    expr {$w + ($device eq "nfet" ? 1.26 : 1.31)}
+}
